@@ -1,0 +1,5 @@
+module lef_probe (
+  input wire A,
+  input wire VPW
+);
+endmodule
