@@ -1,0 +1,50 @@
+SHELL := bash
+PYTHON ?= python3
+CELLS := ectel_buf_1 ectel_tapiso_1
+FRAME := layout/frame.py layout/devices.py layout/schematic.py rules/table.py rules/sg13g2.toml
+
+.PHONY: all gds lef views extract abut tapcap signoff pytest test clean
+
+all: gds lef
+
+gds: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.py cells/%.cdl $(FRAME)
+	$(PYTHON) layout/$*.py $@
+
+lef: build/lef/ectel_site.lef $(CELLS:%=build/lef/%.lef)
+
+build/lef/ectel_site.lef: layout/lef.py
+	$(PYTHON) layout/lef.py --site-lef -o $@
+
+build/lef/%.lef: build/gds/%.gds verilog/%.v layout/lef.py
+	$(PYTHON) layout/lef.py --gds $< --verilog verilog/$*.v -o $@
+
+# committed views follow the generated ones
+views: lef
+	cp build/lef/*.lef lef/
+
+extract: gds
+	signoff extract signoff/ectel.toml
+
+# ngspice reads the kit's models through the .spiceinit beside the deck
+tapcap: extract
+	mkdir -p build/tapcap
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tapcap/
+	cd build/tapcap && PDK=ihp-sg13g2 ngspice -b ../../benches/tap_cap.sp | tee tap_cap.txt | grep tap_cap_ff
+
+abut: gds
+	$(PYTHON) layout/abut.py $(CELLS:%=build/gds/%.gds) --out build/abut
+
+signoff: all
+	signoff run signoff/ectel.toml | tee build/signoff.txt
+	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+test:
+	@bash tests/stages.sh
+
+clean:
+	rm -rf build

@@ -1,0 +1,37 @@
+# ectel
+
+ectel is a library of time-enclosed dual-rail (TEL) cells for IHP SG13G2. The cells are the iDDPL gates of the TEL secure-library paper (Bellizia, Scotti and Trifiletti, "TEL Logic Style as a Countermeasure Against Side-Channel Attacks", section II), re-sized for SG13G2 at 1.2 V. Every NMOS lies in an isolated p-well pocket over nBuLay whose bias VPW is a pin of its own, so that switching currents return through VPW rather than through the substrate. The cells are two kit rows high, with VDD at both edges and VSS in the middle, and abut sg13g2_stdcell cells.
+
+## Cells
+
+| cell | function | size (um) | state |
+|---|---|---|---|
+| ectel_buf_1 | Y = CK·A, Y_N = CK·A_N | 7.20 x 7.56 | drawn, DRC and LVS clean, Liberty not yet |
+| ectel_tapiso_1 | pocket tap with 45 fF of MOS capacitance on VPW | 7.68 x 7.56 | drawn, DRC and LVS clean |
+
+The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decoder, delay and load cells) are not drawn yet. `signoff/pending` lists every cell, bench, check and fault that is still open.
+
+| view | where |
+|---|---|
+| CDL schematic | cells/CELL.cdl |
+| layout generator | layout/CELL.py, written to build/gds/CELL.gds |
+| LEF | lef/CELL.lef and the site lef/ectel_site.lef, written from the GDS |
+| Verilog model | verilog/CELL.v |
+| rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
+
+docs/library.md describes the frame, the pins and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
+
+## Use
+
+    make            # generate GDS and LEF under build/
+    make test       # what CI runs: build, extract, signoff run, own tests, pending list
+
+`make views` copies the generated LEF over the committed files after a layout change. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+
+## Required tools
+
+The project needs the machine's EDA set: KLayout with its Python module, Magic, Netgen, ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Sign-off is the `signoff` command, which is not part of this repository:
+
+    signoff run signoff/ectel.toml
+
+Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in `signoff/pending` with its reason, and no release is cut while that file holds a row.
