@@ -1,14 +1,16 @@
 import re
 from pathlib import Path
 
-SCALE = {"": 1.0, "u": 1.0, "n": 1e-3, "p": 1e-6, "m": 1e3}
+# SPICE scale factors, to metres
+SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12}
 
 
 def value(text):
-    match = re.fullmatch(r"([0-9.eE+-]+)([a-zA-Z]?)", text)
+    """A CDL size in um."""
+    match = re.fullmatch(r"([0-9]+(?:\.[0-9]*)?(?:[eE][+-]?[0-9]+)?)([a-zA-Z]?)", text)
     if not match or match.group(2).lower() not in SCALE:
         raise ValueError(f"cannot read size {text!r}")
-    return float(match.group(1)) * SCALE[match.group(2).lower()]
+    return float(match.group(1)) * SCALE[match.group(2).lower()] * 1e6
 
 
 def devices(path, cell):
@@ -34,10 +36,16 @@ def devices(path, cell):
             continue
         if not head.startswith("M") or len(words) < 6:
             raise ValueError(f"{path}: cannot read line {line!r}")
-        params = dict(word.split("=", 1) for word in words[6:])
+        params = dict(word.split("=", 1) for word in words[6:] if "=" in word)
+        try:
+            size = {key: value(params[key]) for key in ("w", "l")}
+        except KeyError as missing:
+            raise ValueError(f"{path}: {words[0]} has no {missing.args[0]}=") from None
+        except ValueError as error:
+            raise ValueError(f"{path}: {words[0]}: {error}") from None
         found[words[0]] = {
             "drain": words[1], "gate": words[2], "source": words[3], "bulk": words[4],
-            "model": words[5], "w": value(params["w"]), "l": value(params["l"]),
+            "model": words[5], **size,
         }
     if not found:
         raise ValueError(f"{path}: no devices in subcircuit {cell}")

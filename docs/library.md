@@ -1,0 +1,75 @@
+# ectel cell library
+
+## Frame
+
+Every TEL cell is two kit rows high (7.56 um) and a whole number of 0.48 um sites wide. VDD runs on Metal1 along both edges and VSS along the middle, so each half looks to a neighbour like a kit cell whose row shares that VSS rail. The NMOS of both halves lie in one isolated p-well pocket around the VSS rail, with their bulk on VPW. The PMOS lie in the two NWell halves at the edges.
+
+Every number that follows from a design rule is computed by `layout/frame.py` from `rules/sg13g2.toml`, which `rules/from_deck.py` generates from the kit's rule values. Positions are in um from the bottom edge of the cell. W is the cell's width.
+
+| item | extent | derivation |
+|---|---|---|
+| VDD rails | y -0.22 to 0.22 and 7.34 to 7.78 | as sg13g2_stdcell |
+| VSS rail | y 3.56 to 4.00 | as sg13g2_stdcell |
+| NWell halves | y -0.39 to 2.03 and 5.53 to 7.95, x -0.24 to W + 0.24 | the kit's NWell edge 1.75 from VSS |
+| nBuLay | x 0.89 to W - 0.89, y -0.39 to 7.95 | NBL.e 1.0 from kit N+Activ 0.11 inside a side edge |
+| ring columns | NWell over nBuLay, x 0.89 to 1.51 and W - 1.51 to W - 0.89 | nmosi.d 0.62 |
+| NMOS window | x 2.13 to W - 2.13, y 2.42 to 5.14 | nmosi.b 1.24 and nmosi.c 0.39 |
+| PMOS windows | y 0.585 to 1.72 and 5.84 to 6.975 | NW.c 0.31 inside the NWell edge |
+| substrate ties | P+Activ at the VSS rail, x 0 to 0.39 and W - 0.39 to W | NBL.f 0.5 from the pocket |
+
+The side ties keep the kit's tie outline (Activ 0.30 high, pSD 0.36 high) for the first 0.155 um from the edge, so that a kit neighbour's tie merges with them and the N+Activ that fill and tie cells place near their side edge keeps Act.b and pSD.d. Further in, the Activ is 0.33 high and the pSD 0.39 high, which brings each tie alone to Act.d (0.122 um2) and pSD.k (0.25 um2). Two TEL ties meet with the steps 0.31 apart, exactly pSD.b.
+
+The NWell over nBuLay is 2.42 um high in each half. Magic reads p-diffusion in NWell over a thinner nBuLay strip (under 2.28 um) as a pnpMPA device, and the full-height nBuLay also joins the nBuLay that the deck generates under a neighbour's NWell across a VDD rail.
+
+## Cells
+
+### ectel_buf_1
+
+The iDDPL buffer of the TEL paper (section II.B), six NMOS and six PMOS. The true rail is drawn below the VSS rail and the false rail is its mirror image above it, so both rails see the same devices and wiring.
+
+| device | net (drain, gate, source) | W/L (um) | role |
+|---|---|---|---|
+| MP1, MP2 | X, CK, VDD | 0.60/0.13 | precharge of the dynamic node |
+| MP3, MP4 | M, CK, VDD | 0.60/0.13 | precharge of the middle of the stack |
+| MN1, MN3 | X, A, M | 0.74/0.13 | upper pull-down |
+| MN2, MN4 | M, A, VSS | 0.74/0.13 | lower pull-down |
+| MP5, MP6 | Y, X, VDD | 1.12/0.13 | output inverter |
+| MN5, MN6 | Y, X, VSS | 0.74/0.13 | output inverter |
+
+The names are those of the true rail. The false rail has X_N, M_N, A_N and Y_N. Every NMOS has its bulk on VPW.
+
+While CK is low, MP1 to MP4 hold X and M at VDD, so Y and Y_N are low. When CK rises, a rising A discharges X through the two-transistor stack and Y rises. The stack has no foot device, so a data rail that is still high when CK falls fights the precharge PMOS. Data rails must be low whenever CK is low, and the Verilog model gives X on both outputs while CK is low and a data rail is high.
+
+The clock reaches both halves through a poly spine at x = 1.30 to 1.50 that crosses under the VSS rail, because Metal2 is kept for VPW and for the router.
+
+### ectel_tapiso_1
+
+A pocket with a wide VPW tie and four NMOS capacitors (W = 0.96 um, L = 0.90 um) with their gates on VDD and their source, drain and bulk on VPW. The gates at 1.2 V keep the channels inverted. A switching ectel_buf_1 pushes about 0.4 fC into VPW per edge, so 10 mV of disturbance needs about 40 fF within reach. `make tapcap` simulates the extracted cell at 1 MHz at the tt corner and gives 45.4 fF. The gate oxide alone (t_ox = 2.24 nm, 3.46 um2) gives 53 fF, and tests/test_tap.py holds the simulated figure between 0.7 and 1.0 times that.
+
+## Pins
+
+| pin | layer | direction | ectel_buf_1 | ectel_tapiso_1 |
+|---|---|---|---|---|
+| Y, Y_N | Metal1 | output | x 4.19 to 4.45 | |
+| A, A_N | Metal1 | input | x 1.76 to 2.02 | |
+| CK | Metal1 | input | x 1.27 to 1.53 | |
+| VPW | Metal2 | input, USE SIGNAL | x 4.70 to 4.90 | x 5.18 to 5.38 |
+| VDD, VSS | Metal1 | power | rails | rails |
+
+Every signal pin covers a crossing of the technology LEF's tracks (Metal2 at x = k·0.48, Metal1 at y = j·0.42), which layout/tracks.py checks on the committed LEF. VPW is the only Metal2 inside the cells and never touches a Metal1 rail.
+
+## Sign-off of two-row cells
+
+The configuration is signoff/ectel.toml. The following was seen in `signoff run` with signoff 1.6c.
+
+| check | how it treats a cell two rows high |
+|---|---|
+| lef | reads the site ectel_2row (0.48 x 7.56) from lef/ectel_site.lef and accepts the size and both VDD rails |
+| lvs | takes the two VDD rails as one net joined above (`joined = ["VDD"]`), and matches all devices and ports |
+| abutment | builds rows 7.56 um high of TEL cells only (10 side-by-side junctions in 7 rows), where a cell meets itself and a sample of the others above and below |
+| abutment with `library.abuts` | places the kit's 3.78 um cells unflipped in the 7.56 um rows, so every junction breaks rules inside the kit cells |
+| logic | with `legal = "CK \| !(A \| A_N)"` and `precharge = "!CK"` it raised no data input in 32 steps, so the cell states its own `vectors` |
+
+Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2b_2, xor2_1 and dfrbp_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
+
+Cell areas from `signoff run`: ectel_buf_1 54.432 um2 (7.5 times sg13g2_buf_1), ectel_tapiso_1 58.061 um2.
