@@ -72,4 +72,6 @@ The configuration is signoff/ectel.toml. The following was seen in `signoff run`
 
 Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2b_2, xor2_1 and dfrbp_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
 
+The deck's NBL.e does not judge the pocket against a kit NMOS. Its nets join every contacted N+Activ to the nBuLay through the transistor channels, so no kit diffusion counts as unrelated, and it reported nothing with the pocket moved 0.005 closer. tests/test_frame.py measures the 1.0 um from the pocket to the nearest kit N+Activ in the array itself.
+
 Cell areas from `signoff run`: ectel_buf_1 54.432 um2 (7.5 times sg13g2_buf_1), ectel_tapiso_1 58.061 um2.
