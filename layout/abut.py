@@ -11,8 +11,8 @@ import klayout.rdb as rdb
 
 ROW = 3.78
 SITE = 0.48
-KIT_CELLS = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_tiehi", "sg13g2_tielo",
-             "sg13g2_nand2b_2", "sg13g2_xor2_1", "sg13g2_dfrbp_1"]
+KIT_CELLS = ["sg13g2_fill_1", "sg13g2_fill_2", "sg13g2_tiehi", "sg13g2_tielo", "sg13g2_nand2_1",
+             "sg13g2_nand2b_2", "sg13g2_xor2_1", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_1"]
 FLIPS = ["R0", "MY", "MX", "R180"]
 
 

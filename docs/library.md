@@ -68,9 +68,10 @@ The configuration is signoff/ectel.toml. The following was seen in `signoff run`
 | lvs | takes the two VDD rails as one net joined above (`joined = ["VDD"]`), and matches all devices and ports |
 | abutment | builds rows 7.56 um high of TEL cells only (10 side-by-side junctions in 7 rows), where a cell meets itself and a sample of the others above and below |
 | abutment with `library.abuts` | places the kit's 3.78 um cells unflipped in the 7.56 um rows, so every junction breaks rules inside the kit cells |
+| abutment with SITE CoreSite | picks sg13g2_fill_1, nand2_1 and dfrbpq_1 and places them the same way, with the same result |
 | logic | with `legal = "CK \| !(A \| A_N)"` and `precharge = "!CK"` it raised no data input in 32 steps, so the cell states its own `vectors` |
 
-Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2b_2, xor2_1 and dfrbp_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
+Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
 
 The deck's NBL.e does not judge the pocket against a kit NMOS. Its nets join every contacted N+Activ to the nBuLay through the transistor channels, so no kit diffusion counts as unrelated, and it reported nothing with the pocket moved 0.005 closer. tests/test_frame.py measures the 1.0 um from the pocket to the nearest kit N+Activ in the array itself.
 

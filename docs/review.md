@@ -4,7 +4,7 @@ Each finding of the design review of the plan, with the test or run that covers 
 
 | id | finding | covered by |
 |---|---|---|
-| DR-1 | single-row pocket breaks NBL.e across VSS | Two-row frame in layout/frame.py. `make abut` (layout/abut.py, run by `make test`) places both cells in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2b_2, xor2_1 and dfrbp_1, which hold N+Activ 0.18 from the VSS edge, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ and 0.995 with the pocket one grid step wider. The deck's own NBL.e does not catch that step (listed miss, pending row library:tool:nbl_e_beside_kit_nmos). |
+| DR-1 | single-row pocket breaks NBL.e across VSS | Two-row frame in layout/frame.py. `make abut` (layout/abut.py, run by `make test`) places both cells in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, which hold N+Activ 0.18 from the VSS edge, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ and 0.995 with the pocket one grid step wider. The deck's own NBL.e does not catch that step (listed miss, pending row library:tool:nbl_e_beside_kit_nmos). |
 | DR-2 | pockets of cells sharing a rail break NBL.b and NBL.c | `make abut`: a second row pair shifted by one site shares the VDD rail with the first, TEL cell over TEL cell and over kit cells, with no violation. The abutment check of `signoff run` puts TEL cells above and below each other in 7.56 um rows. |
 | DR-3 | flip-flop setup and hold to CK have no datum | open: ectel_dff_1 and its arcs |
 | DR-4 | logic check and precharge arcs drive data rails high while CK is low | signoff/ectel.toml gives ectel_buf_1 `vectors` that keep the data rails low while CK is low, and logic passes at tt and ss. `legal` with `precharge` raised no data input (docs/library.md). tests/test_views.py::test_verilog_model checks X on both outputs for an overlap that lasts. Precharge arcs with falling data rails: open, char/. |
