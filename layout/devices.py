@@ -59,12 +59,11 @@ class Canvas:
         self.label(layer, text, (x1 + x2) / 2, (y1 + y2) / 2)
 
     def write(self, path):
-        for key in self.index.values():
-            shapes = self.cell.shapes(key)
-            merged = db.Region(shapes)
-            if key in (self.index["Metal1.text"], self.index["Metal2.text"]):
+        for name, key in self.index.items():
+            if name.endswith(".text"):
                 continue
-            merged.merge()
+            shapes = self.cell.shapes(key)
+            merged = db.Region(shapes).merged()
             shapes.clear()
             shapes.insert(merged)
         Path(path).parent.mkdir(parents=True, exist_ok=True)
@@ -170,10 +169,6 @@ class Strip:
             self.devices[index][1] if index < len(self.devices) else None,
         ) if w is not None)
         return column(*self.span(width))
-
-    def gate_x(self, index):
-        left, right = self.gates[index]
-        return (left + right) / 2
 
     def draw(self, canvas):
         for index, (left, right) in enumerate(self.diff):

@@ -3,7 +3,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from devices import Canvas, Mirror, Strip, contacts, poly_contact, rule, via1  # noqa: E402
-from frame import HEIGHT, SITE, Frame  # noqa: E402
+from frame import HEIGHT, RAIL_HALF, SITE, VSS_Y, Frame  # noqa: E402
 from schematic import devices  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -37,16 +37,12 @@ def draw_half(view, frame, size, rails):
     inverter_p.draw(view)
 
     gap = (pmos_top + nmos_low) / 2
-    rail_low = 0.22
-    rail_vss = 3.78 - 0.22
 
     # supply straps
-    for strip in (precharge, inverter_p):
-        bar = strip.bars[1] if strip is precharge else strip.bars[0]
-        view.box("Metal1", bar[0], rail_low, bar[2], bar[3])
-    for strip in (stack, inverter_n):
-        bar = strip.bars[0]
-        view.box("Metal1", bar[0], bar[1], bar[2], rail_vss)
+    for bar in (precharge.bars[1], inverter_p.bars[0]):
+        view.box("Metal1", bar[0], RAIL_HALF, bar[2], bar[3])
+    for bar in (stack.bars[0], inverter_n.bars[0]):
+        view.box("Metal1", bar[0], bar[1], bar[2], VSS_Y - RAIL_HALF)
 
     # inverter gate straight through the gap, contacted beside it
     gate = inverter_n.gates[0]
@@ -75,7 +71,7 @@ def draw_half(view, frame, size, rails):
     view.box("Metal1", y_bar_p[0], y_bar_p[1], y_bar_p[2], y_bar_n[3])
     view.pin("Metal1", y, y_bar_p[0] - 0.05, pmos_top, y_bar_p[2] + 0.05, nmos_low)
 
-    # data input: both stack gates joined past the far end of the NMOS
+    # data input: both stack gates joined above the NMOS, contacted beside the window
     top = nmos_low + size["stack"]
     bridge = (top + rule("Gat.d"), top + rule("Gat.d") + 0.20)
     metal_half = rule("Cnt.a") / 2 + rule("M1.c1")
