@@ -32,6 +32,7 @@ DIFF_MID = 2 * rule("Cnt.f") + CONT
 CONT_PITCH = CONT + rule("Cnt.b")
 ENDCAP = rule("Gat.c")
 VIA = rule("V1.a")
+TRACK = 0.48
 
 
 def um(value):
@@ -113,6 +114,19 @@ def contacts(canvas, x, y_lo, y_hi):
     bar = (x - CONT / 2, c_lo - rule("M1.c1"), x + CONT / 2, c_hi + rule("M1.c1"))
     canvas.box("Metal1", *bar)
     return bar
+
+
+def vpw_tie(canvas, right, low, high):
+    """P+ pocket tie ending at x = right, with a via to the VPW strip on the nearest Metal2 track."""
+    width = CONT + 2 * rule("Cnt.c")
+    enclose = rule("pSD.c1")
+    canvas.box("Activ", right - width, low, right, high)
+    canvas.box("pSD", right - width - enclose, low - enclose, right + enclose, high + enclose)
+    bar = contacts(canvas, right - width / 2, low, high)
+    via_x = round((bar[0] + bar[2]) / 2 / TRACK) * TRACK
+    via_y = (bar[1] + bar[3]) / 2
+    via1(canvas, via_x, via_y)
+    return bar, via_x, via_y
 
 
 class Strip:

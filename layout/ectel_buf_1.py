@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import Canvas, Mirror, Strip, contacts, poly_contact, rule, via1  # noqa: E402
+from devices import Canvas, Mirror, Strip, poly_contact, rule, vpw_tie  # noqa: E402
 from frame import HEIGHT, RAIL_HALF, SITE, VSS_Y, Frame  # noqa: E402
 from schematic import devices  # noqa: E402
 
@@ -92,18 +92,9 @@ def draw_half(view, frame, size, rails):
 
 
 def draw_tie(view, frame, size):
-    """VPW tie at the far end of the NMOS window, with a via to the VPW strip."""
-    right = frame.nmos_x[1] - 0.07
+    """VPW tie at the far end of the NMOS window."""
     low = frame.nmos_y[0]
-    high = low + size["stack"]
-    width = rule("Cnt.a") + 2 * rule("Cnt.c")
-    enclose = rule("pSD.c1")
-    view.box("Activ", right - width, low, right, high)
-    view.box("pSD", right - width - enclose, low - enclose, right + enclose, high + enclose)
-    bar = contacts(view, right - width / 2, low, high)
-    via_x = round((bar[0] + bar[2]) / 2 / SITE) * SITE
-    via_y = (bar[1] + bar[3]) / 2
-    via1(view, via_x, via_y)
+    _, via_x, via_y = vpw_tie(view, frame.nmos_x[1] - 0.07, low, low + size["stack"])
     return via_x, via_y
 
 

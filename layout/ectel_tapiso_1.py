@@ -2,7 +2,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import CONT, Canvas, Mirror, Strip, contacts, poly_contact, rule, via1  # noqa: E402
+from devices import CONT, Canvas, Mirror, Strip, poly_contact, rule, vpw_tie  # noqa: E402
 from frame import HEIGHT, RAIL_HALF, SITE, Frame  # noqa: E402
 from schematic import devices  # noqa: E402
 
@@ -22,11 +22,7 @@ def draw_half(view, frame, width, length):
     capacitors.draw(view)
 
     # tie at the far end of the window
-    tie = CONT + 2 * rule("Cnt.c")
-    enclose = rule("pSD.c1")
-    view.box("Activ", right - tie, low, right, low + width)
-    view.box("pSD", right - tie - enclose, low - enclose, right + enclose, low + width + enclose)
-    tie_bar = contacts(view, right - tie / 2, low, low + width)
+    tie_bar, via_x, via_y = vpw_tie(view, right, low, low + width)
 
     # gates joined across the gap and strapped to the VDD rail beside the window
     pad = CONT / 2 + rule("Cnt.d")
@@ -44,10 +40,6 @@ def draw_half(view, frame, width, length):
     for bar in capacitors.bars + [tie_bar]:
         view.box("Metal1", bar[0], strap[0], bar[2], bar[3])
     view.box("Metal1", capacitors.bars[0][0], strap[0], tie_bar[2], strap[1])
-
-    via_x = round((tie_bar[0] + tie_bar[2]) / 2 / SITE) * SITE
-    via_y = (tie_bar[1] + tie_bar[3]) / 2
-    via1(view, via_x, via_y)
     return via_x, via_y
 
 

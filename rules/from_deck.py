@@ -36,14 +36,18 @@ def default_deck():
     return Path(root) / DECK_IN_KIT
 
 
+def read_text(path, what):
+    try:
+        return path.read_text(encoding="utf-8")
+    except FileNotFoundError:
+        raise DeckError(f"{what} not found: {path}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise DeckError(f"cannot read {what} {path}: {error}") from None
+
+
 def read_deck(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DeckError(f"deck not found: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"cannot read deck {path}: {error}") from None
+    text = read_text(path, "deck")
 
     try:
         data = json.loads(text)
@@ -93,12 +97,7 @@ def render(rules):
 
 def read_table(path):
     path = Path(path)
-    try:
-        text = path.read_text(encoding="utf-8")
-    except FileNotFoundError:
-        raise DeckError(f"rule table not found: {path}") from None
-    except (OSError, UnicodeDecodeError) as error:
-        raise DeckError(f"cannot read rule table {path}: {error}") from None
+    text = read_text(path, "rule table")
     try:
         return text, tomllib.loads(text)
     except tomllib.TOMLDecodeError as error:
