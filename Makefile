@@ -36,8 +36,9 @@ tapcap: extract
 abut: gds
 	$(PYTHON) layout/abut.py $(CELLS:%=build/gds/%.gds) --out build/abut
 
+# only PASS and OPEN (every failure pending) let the build go on
 signoff: all
-	signoff run signoff/ectel.toml | tee build/signoff.txt
+	set -o pipefail; signoff run signoff/ectel.toml | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
 pytest:

@@ -102,25 +102,35 @@ def stack(top, cell, x, y, parity):
     return width
 
 
-def run_drc(gds, topcell, folder):
-    deck = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
+# rules an abutment can break; a run whose report lacks one lost a deck on the way
+ABUTMENT_RULES = ["Act.b", "pSD.b", "pSD.d", "NW.b", "NBL.b", "NBL.e", "nmosi.b", "nmosi.c", "M1.b"]
+
+
+def run_drc(gds, topcell, folder, options=(), checked=ABUTMENT_RULES):
+    """Marker counts by rule, zeros included, from one run of the kit's DRC runner."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SystemExit("abut: PDK_ROOT is not set")
+    deck = Path(root) / "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.lyrdb"):
         old.unlink()
     cores = os.environ.get("ABUT_CORES", str(os.cpu_count() or 1))
     command = [sys.executable, str(deck), f"--path={gds}", f"--topcell={topcell}",
-               f"--run_dir={folder}", f"--mp={cores}", "--no_density"]
+               f"--run_dir={folder}", f"--mp={cores}", "--no_density", *options]
     with open(folder / "drc.log", "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
-    reports = list(folder.glob("*_full.lyrdb"))
+
+    # several decks leave a merged *_full report, a single deck only its own
+    reports = list(folder.glob("*_full.lyrdb")) or list(folder.glob("*.lyrdb"))
     if len(reports) != 1:
-        raise SystemExit(f"abut: the DRC run left no report; see {folder / 'drc.log'}")
+        raise SystemExit(f"abut: the DRC run left {len(reports)} reports; see {folder / 'drc.log'}")
     report = rdb.ReportDatabase()
     report.load(str(reports[0]))
-    counts = {}
-    for category in report.each_category():
-        if category.num_items():
-            counts[category.name()] = category.num_items()
+    counts = {category.name(): category.num_items() for category in report.each_category()}
+    unchecked = [rule for rule in checked if rule not in counts]
+    if unchecked:
+        raise SystemExit(f"abut: the DRC run did not check {', '.join(unchecked)}; see {folder / 'drc.log'}")
     return counts
 
 
@@ -134,7 +144,7 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     gds = folder / "abut.gds"
     topcell, placed = build(args.cells, gds)
-    counts = run_drc(gds, topcell, folder)
+    counts = {rule: count for rule, count in run_drc(gds, topcell, folder).items() if count}
     print(f"{len(placed)} TEL cells among {', '.join(KIT_CELLS)} in {gds}")
     for rule, count in sorted(counts.items()):
         print(f"  {rule}: {count}")

@@ -16,9 +16,7 @@ stage() {
 }
 
 build() {
-    python3 rules/from_deck.py --check &&
-        make --no-print-directory all &&
-        signoff extract signoff/ectel.toml
+    python3 rules/from_deck.py --check && make --no-print-directory all extract
 }
 
 routed() {
@@ -26,15 +24,11 @@ routed() {
 }
 
 run_signoff() {
-    mkdir -p build
-    signoff run signoff/ectel.toml | tee build/signoff.txt
-    tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
+    make --no-print-directory signoff
 }
 
 own() {
-    make --no-print-directory tapcap &&
-        python3 -m pytest -q tests &&
-        python3 layout/abut.py build/gds/ectel_buf_1.gds build/gds/ectel_tapiso_1.gds --out build/abut
+    make --no-print-directory tapcap pytest abut
 }
 
 stage "build, extract" build || status=1

@@ -51,4 +51,14 @@ def test_tie_drawn_tall_to_the_edge_is_caught(tmp_path):
     layout.write(str(gds))
     topcell, _ = abut.build([gds], tmp_path / "abut.gds")
     counts = abut.run_drc(tmp_path / "abut.gds", topcell, tmp_path / "drc")
+    assert counts["nmosi.b"] == 0
     assert counts.get("Act.b", 0) > 0 and counts.get("pSD.d", 0) > 0, counts
+
+
+@pytest.mark.drc
+def test_rule_not_run_fails(tmp_path):
+    # one table alone cannot have checked the pocket rules
+    gds = tmp_path / "ectel_buf_1.gds"
+    ectel_buf_1.build(gds)
+    with pytest.raises(SystemExit, match=r"did not check .*nmosi\.b"):
+        abut.run_drc(gds, "ectel_buf_1", tmp_path / "drc", ["--table=activ", "--disable_extra_rules"])

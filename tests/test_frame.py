@@ -1,11 +1,8 @@
-import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.db as db
-import klayout.rdb as rdb
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -19,7 +16,6 @@ import frame  # noqa: E402
 import schematic  # noqa: E402
 import table  # noqa: E402
 
-RUNNER = "ihp-sg13g2/libs.tech/klayout/tech/drc/run_drc.py"
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
           "prBoundary": (189, 4)}
 CELLS = {"ectel_buf_1": (ectel_buf_1, 7.20), "ectel_tapiso_1": (ectel_tapiso_1, 7.68)}
@@ -90,31 +86,10 @@ def nwell_up(shape):
 
 def deck(gds, topcell, folder, rules, *options):
     """Rule counts from one run of the kit's DRC runner, which must have checked rules."""
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        pytest.fail("PDK_ROOT is not set")
-    runner = Path(root) / RUNNER
-    if not runner.is_file():
-        pytest.fail(f"DRC runner not found: {runner}")
-
-    command = [sys.executable, str(runner), f"--path={gds}", f"--topcell={topcell}",
-               f"--run_dir={folder}", f"--mp={os.cpu_count()}", "--no_density", *options]
-    result = subprocess.run(command, capture_output=True, text=True)
-    (folder / "runner.log").write_text(result.stdout + result.stderr)
-
-    # one deck leaves its own report, several leave only the merged one
-    reports = sorted(folder.glob("*.lyrdb"))
-    if len(reports) != 1:
-        pytest.fail(f"DRC left {len(reports)} reports in {folder}, see runner.log")
-    report = rdb.ReportDatabase()
-    report.load(str(reports[0]))
-    counts = {category.name(): category.num_items() for category in report.each_category()}
-
-    # every rule that the deck ran has a category, even without markers
-    unchecked = [rule for rule in rules if rule not in counts]
-    if unchecked:
-        pytest.fail(f"the deck did not check {unchecked}, see {folder / 'runner.log'}")
-    return counts
+    try:
+        return abut.run_drc(gds, topcell, folder, options, rules)
+    except SystemExit as error:
+        pytest.fail(str(error))
 
 
 def placed(folder):
@@ -352,28 +327,6 @@ def test_missing_rule(monkeypatch):
     with pytest.raises(KeyError) as caught:
         frame.Frame(7.20)
     assert caught.value.args == ("nmosi.b",)
-
-
-PROBE = """\
-.SUBCKT probe Y A VDD VSS
-MN1 Y A VSS VSS sg13_lv_nmos m=1 w={size} l=130.00n ng=1
-.ENDS
-"""
-
-
-def test_cdl_size(tmp_path):
-    path = tmp_path / "probe.cdl"
-    path.write_text(PROBE.format(size="740.00n"))
-    device = schematic.devices(path, "probe")["MN1"]
-    assert (device["w"], device["l"]) == near((0.74, 0.13))
-
-
-@pytest.mark.parametrize("size", ["740,00n", "740.00q", ""])
-def test_garbled_cdl_size(tmp_path, size):
-    path = tmp_path / "probe.cdl"
-    path.write_text(PROBE.format(size=size))
-    with pytest.raises(ValueError, match="cannot read size"):
-        schematic.devices(path, "probe")
 
 
 def test_garbled_size_stops_build(tmp_path, monkeypatch):

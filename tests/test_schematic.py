@@ -14,7 +14,7 @@ def test_sizes(text, um):
     assert value(text) == pytest.approx(um)
 
 
-@pytest.mark.parametrize("text", ["740..00n", "1e", "740.00q", "", "n"])
+@pytest.mark.parametrize("text", ["740..00n", "740,00n", "1e", "740.00q", "", "n"])
 def test_garbled_sizes(text):
     with pytest.raises(ValueError, match="cannot read size"):
         value(text)
