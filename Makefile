@@ -2,8 +2,11 @@ SHELL := bash
 PYTHON ?= python3
 CELLS := ectel_buf_1 ectel_tapiso_1
 FRAME := layout/frame.py layout/devices.py layout/schematic.py rules/table.py rules/sg13g2.toml
+NETLISTS := $(CELLS:%=build/extracted/%.spice)
+LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
+CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/cells.toml
 
-.PHONY: all gds lef views extract abut tapcap signoff pytest test clean
+.PHONY: all gds lef lib views extract abut tapcap signoff pytest test clean
 
 all: gds lef
 
@@ -21,11 +24,23 @@ build/lef/%.lef: build/gds/%.gds verilog/%.v layout/lef.py
 	$(PYTHON) layout/lef.py --gds $< --verilog verilog/$*.v -o $@
 
 # committed views follow the generated ones
-views: lef
+views: lef lib
 	cp build/lef/*.lef lef/
+	cp $(LIBS) lib/
+	$(PYTHON) char/specify.py --lib lib/ectel_typ_1p20V_25C.lib
 
-extract: gds
+extract: $(NETLISTS)
+
+$(NETLISTS) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl)
 	signoff extract signoff/ectel.toml
+
+lib: $(LIBS)
+
+build/lib/ectel_typ_1p20V_25C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
+	$(PYTHON) char/characterise.py --corner tt -o $@
+
+build/lib/ectel_slow_1p08V_125C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
+	$(PYTHON) char/characterise.py --corner ss -o $@
 
 # ngspice reads the kit's models through the .spiceinit beside the deck
 tapcap: extract

@@ -16,7 +16,7 @@ stage() {
 }
 
 build() {
-    python3 rules/from_deck.py --check && make --no-print-directory all extract
+    python3 rules/from_deck.py --check && make --no-print-directory all extract lib
 }
 
 routed() {
@@ -31,7 +31,7 @@ own() {
     make --no-print-directory tapcap pytest abut
 }
 
-stage "build, extract" build || status=1
+stage "build, extract, characterise" build || status=1
 if [ $status -eq 0 ]; then
     stage "routed block" routed || status=1
     stage "signoff run" run_signoff || status=1

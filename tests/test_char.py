@@ -1,0 +1,326 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "char"))
+
+import liberty  # noqa: E402
+import specify  # noqa: E402
+import spice  # noqa: E402
+import tel  # noqa: E402
+from liberty import LibertyError  # noqa: E402
+from measure import MeasureError, crossing, edge, integral  # noqa: E402
+
+VDD = 1.2
+
+
+def buffer():
+    return tel.Cell(name="ectel_buf_1", ports=["Y", "Y_N", "A", "A_N", "CK", "VPW", "VDD", "VSS"],
+                    clock="CK", pairs=[["A", "A_N"]],
+                    outputs={"Y": "CK & A", "Y_N": "CK & A_N"}, bias=["VPW"])
+
+
+# wrdata files
+def test_wrdata_reads():
+    wave = spice.read_wrdata(CASES / "char_wave.txt", ["v(a)", "v(b)"], 3e-10)
+    assert wave["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10])
+    assert wave["v(a)"] == pytest.approx([0, 0.3, 0.9, 1.2])
+    assert wave["v(b)"][1] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("name, message", [
+    ("char_wave_missing.txt", "no result written"),
+    ("char_wave_garbled.txt", "cannot read"),
+    ("char_wave_columns.txt", "2 columns, expected 3"),
+    ("char_wave_nan.txt", "not a number"),
+    ("char_wave_short.txt", "before 3e-10 s"),
+])
+def test_bad_wrdata_raises(name, message):
+    with pytest.raises(spice.SimulationError, match=message):
+        spice.read_wrdata(CASES / name, ["v(a)", "v(b)"], 3e-10)
+
+
+# crossings and integrals
+def ramp(rising):
+    """0 to VDD (or back) from 1 ns to 1.1 ns, sampled every 10 ps up to 3 ns."""
+    time = [k * 1e-11 for k in range(301)]
+    wave = [VDD * min(max((t - 1e-9) / 1e-10, 0.0), 1.0) for t in time]
+    return time, wave if rising else [VDD - v for v in wave]
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_of_a_ramp(rising):
+    time, wave = ramp(rising)
+    mid, slew = edge(time, wave, VDD, 0.5e-9, 2e-9, rising)
+    assert mid == pytest.approx(1.05e-9)
+    assert slew == pytest.approx(60e-12)
+    assert crossing(time, wave, 0.2 * VDD, 0, 3e-9, rising) == pytest.approx(
+        1.02e-9 if rising else 1.08e-9)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_edge_in_the_wrong_sense_raises(rising):
+    time, wave = ramp(rising)
+    with pytest.raises(MeasureError, match="fall" if rising else "rise"):
+        edge(time, wave, VDD, 0, 3e-9, not rising)
+
+
+@pytest.mark.parametrize("level, after", [(0.5, 1.1e-9), (0.25, 1.027e-9)])
+def test_crossing_before_the_window_raises(level, after):
+    time, wave = ramp(True)
+    with pytest.raises(MeasureError, match="no rise"):
+        crossing(time, wave, level * VDD, after, 3e-9, True)
+
+
+def test_flat_wave_never_crosses():
+    time = [k * 1e-11 for k in range(301)]
+    with pytest.raises(MeasureError):
+        crossing(time, [0.4 * VDD] * len(time), 0.5 * VDD, 0, 3e-9, True)
+
+
+def test_integral_of_a_constant():
+    time = [0.0, 1e-9, 2.5e-9, 4e-9]
+    assert integral(time, [2.0] * 4, 0.5e-9, 3e-9) == pytest.approx(5e-9)
+
+
+def test_integral_of_a_triangle():
+    time = [k * 0.25 for k in range(9)]
+    wave = [1 - abs(t - 1) for t in time]
+    assert integral(time, wave, 0, 2) == pytest.approx(1.0)
+    assert integral(time, wave, 0.1, 1.3) == pytest.approx(0.75)
+
+
+@pytest.mark.parametrize("start, stop", [(-1.0, 1.0), (1.0, 2.5), (1.5, 1.5), (1.5, 1.0)])
+def test_integral_outside_the_run_raises(start, stop):
+    with pytest.raises(MeasureError):
+        integral([0.0, 1.0, 2.0], [1.0, 1.0, 1.0], start, stop)
+
+
+# delay tables and pin capacitance
+SLEWS, LOADS = [0.02, 0.05], [0.001, 0.004]
+
+
+def arc(delay, slew=30e-12, related="A", output="Y"):
+    return {"output": output, "related": related, "delay": delay, "slew": slew, "state": {}}
+
+
+def grid(rises, points=None):
+    points = points or [(i, j) for i in range(len(SLEWS)) for j in range(len(LOADS))]
+    return {point: {"rise": rises, "fall": []} for point in points}
+
+
+@pytest.mark.parametrize("delays", [(40e-12, 55e-12), (55e-12, 40e-12)])
+def test_slowest_delay_in_either_order(delays):
+    arcs = liberty.tables(buffer(), grid([arc(d) for d in delays]), SLEWS, LOADS)
+    assert arcs[("A", "Y", "rise")]["delay"][(1, 0)] == 55e-12
+
+
+@pytest.mark.parametrize("slews", [(20e-12, 35e-12), (35e-12, 20e-12)])
+def test_slowest_slew_in_either_order(slews):
+    arcs = liberty.tables(buffer(), grid([arc(50e-12, s) for s in slews]), SLEWS, LOADS)
+    assert arcs[("A", "Y", "rise")]["slew"][(0, 1)] == 35e-12
+
+
+def test_point_past_the_grid_raises():
+    points = [(i, j) for i in range(len(SLEWS) + 1) for j in range(len(LOADS))]
+    with pytest.raises(LibertyError, match=r"point \(2, 0\) is off the grid"):
+        liberty.tables(buffer(), grid([arc(50e-12)], points), SLEWS, LOADS)
+
+
+def test_missing_point_raises():
+    points = [(0, 0), (0, 1), (1, 1)]
+    with pytest.raises(LibertyError, match=r"no delay at point \(1, 0\)"):
+        liberty.tables(buffer(), grid([arc(50e-12)], points), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("delay", [0.0, -5e-12])
+def test_delay_not_positive_raises(delay):
+    with pytest.raises(LibertyError, match="delay not positive"):
+        liberty.tables(buffer(), grid([arc(delay)]), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("delays", [(-5e-12, 55e-12), (55e-12, -5e-12)])
+def test_negative_side_state_is_not_hidden(delays):
+    with pytest.raises(LibertyError, match="delay not positive"):
+        liberty.tables(buffer(), grid([arc(d) for d in delays]), SLEWS, LOADS)
+
+
+@pytest.mark.parametrize("caps", [(1e-15, 3e-15), (3e-15, 1e-15)])
+def test_greatest_capacitance_in_either_order(caps):
+    found = {"charge": [{"pin": "A", "rising": rising, "cap": cap}
+                        for rising in (True, False) for cap in caps]}
+    assert liberty.capacitances(found) == {"A": {"rise": 3e-15, "fall": 3e-15}}
+
+
+# specify blocks
+INDEX = [0.02, 0.05, 0.12, 0.3, 0.75]
+
+
+@pytest.mark.parametrize("target, position", [(0.02, 0), (0.06, 1), (0.1, 2), (0.5, 3), (0.75, 4)])
+def test_nearest_index_entry(target, position):
+    assert specify.nearest(INDEX, target) == position
+
+
+@pytest.mark.parametrize("target", [0.75 * (1 + 1e-9), 0.02 * (1 - 1e-9)])
+def test_target_outside_the_index_raises(target):
+    with pytest.raises(LibertyError, match="outside"):
+        specify.nearest(INDEX, target)
+
+
+def test_rewrite_replaces_an_old_block():
+    text = (CASES / "char_probe.v").read_text()
+    block = specify.block({("A", "Y"): {"rise": 0.0612, "fall": 0.0587}}, "new.lib")
+    once = specify.rewrite(text, "char_probe", block)
+    assert once.count("  specify\n") == 1 and "(0.5000, 0.4000)" not in once
+    assert "    (A => Y) = (0.0612, 0.0587);\n  endspecify\nendmodule" in once
+    assert specify.rewrite(once, "char_probe", block) == once
+    assert once.endswith(text[text.index("module char_other"):])
+
+
+# Liberty reader and writer
+def test_liberty_parses():
+    lib = liberty.read(CASES / "char_small.lib")
+    assert lib.args == ["char_small"]
+    assert lib.attrs["time_unit"] == "1ns"
+    assert lib.attrs["capacitive_load_unit"] == ["1", "pf"]
+    template = lib.one("lu_table_template", "delay_template")
+    assert template.numbers("index_2") == [[0.001, 0.004]]
+    cell = lib.one("cell", "char_buf")
+    assert cell.one("pin", "A").attrs["capacitance"] == "0.0021"
+    timing = cell.one("pin", "Y").one("timing")
+    assert timing.attrs["related_pin"] == "A"
+    assert timing.one("cell_rise").numbers("values") == [[0.031, 0.052], [0.043, 0.064]]
+
+
+@pytest.mark.parametrize("good, bad", [
+    ("    }\n  }\n}\n", "    }\n  }\n"),
+    ('time_unit : "1ns";', 'time_unit : "1ns"'),
+    ("area : 10.5;", "area : 10.5"),
+    ('index_1 ("0.02, 0.05");', 'index_1 ("0.02, 0.05")'),
+    ("cell (char_buf) {", "cell (char_buf)"),
+])
+def test_garbled_liberty_raises(good, bad):
+    text = (CASES / "char_small.lib").read_text()
+    assert text.count(good) == 1
+    with pytest.raises(LibertyError):
+        liberty.parse(text.replace(good, bad))
+
+
+def test_liberty_round_trip():
+    cell = buffer()
+    points = {}
+    for i in range(len(SLEWS)):
+        for j in range(len(LOADS)):
+            points[(i, j)] = {
+                "rise": [arc((40 + 10 * i + j) * 1e-12)],
+                "fall": [arc(30e-12, related="CK")],
+                "charge": [{"pin": pin, "rising": rising, "cap": 1.5e-15 if rising else 2e-15}
+                           for pin in ("CK", "A", "A_N") for rising in (True, False)],
+                "energy": []}
+    idle = (("A", 0), ("A_N", 0), ("CK", 0))
+    results = {cell.name: {"points": points, "static": ({"VPW": 3e-15}, {idle: 2e-9})}}
+    text = liberty.write({cell.name: cell}, results, "tt", SLEWS, LOADS, (0, 0), {cell.name: 10.5})
+
+    lib = liberty.parse(text)
+    read = lib.one("cell", "ectel_buf_1")
+    timing = [t for t in read.one("pin", "Y").find("timing") if t.attrs["related_pin"] == "A"]
+    assert timing[0].one("cell_rise").numbers("values")[1][0] == pytest.approx(0.05)
+    assert float(read.one("pin", "A").attrs["capacitance"]) == pytest.approx(0.002)
+    assert float(read.one("pin", "VPW").attrs["capacitance"]) == pytest.approx(0.003)
+
+
+# TEL cell functions and cycles
+STATES = [
+    ({"CK": 1, "A": 0, "A_N": 1, "B": 1, "B_N": 0}, 0, 1),
+    ({"CK": 1, "A": 1, "A_N": 0, "B": 1, "B_N": 0}, 1, 0),
+    ({"CK": 1, "A": 1, "A_N": 0, "B": 0, "B_N": 1}, 1, 1),
+    ({"CK": 1, "A": 0, "A_N": 1, "B": 0, "B_N": 0}, 0, 0),
+    ({"CK": 0, "A": 1, "A_N": 1, "B": 1, "B_N": 1}, 0, 0),
+]
+
+
+@pytest.mark.parametrize("state, simple, compound", STATES)
+def test_functions(state, simple, compound):
+    assert tel.evaluate("CK & A", state) == simple
+    assert tel.evaluate("CK & (A_N & (B | B_N) | A & B_N)", state) == compound
+
+
+def test_unknown_pin_raises():
+    with pytest.raises(ValueError, match="names C, which has no level"):
+        tel.evaluate("CK & C", {"CK": 1, "A": 1})
+
+
+def test_cycles_of_one_pair():
+    plans = [steps for _, _, steps in tel.cycles(buffer())]
+    assert plans == [
+        [["CK"], ["A"], ["A_N"]],
+        [["CK", "A"], ["A_N"]],
+        [["CK"], ["A_N"], ["A"]],
+        [["CK", "A_N"], ["A"]],
+    ]
+
+
+def test_cycles_of_two_pairs():
+    cell = tel.Cell(name="probe", ports=[], clock="CK", pairs=[["A", "A_N"], ["B", "B_N"]])
+    plans = tel.cycles(cell)
+    assert len(plans) == 12
+    assert sum(order is None for _, order, _ in plans) == 4
+    assert {(values, order) for values, order, _ in plans if order} == {
+        (values, order) for values in [(1, 1), (1, 0), (0, 1), (0, 0)]
+        for order in [(0, 1), (1, 0)]}
+
+
+# measurement of one synthetic transient
+DELAY, SLEW, LOAD = 40e-12, 30e-12, 2e-15
+TRUTH = {"Y": lambda state: state["CK"] & state["A"], "Y_N": lambda state: state["CK"] & state["A_N"]}
+
+
+def transient(cell, skip=None):
+    """Columns of a run whose outputs switch DELAY after each input ramp's midpoint.
+
+    skip names one (event number, output) edge that is left out."""
+    events, ramp, gap, stop = tel.schedule(cell, SLEW, LOAD, VDD)
+    length = SLEW / 0.6
+    time = [k * 2e-12 for k in range(math.ceil(stop / 2e-12) + 1)]
+    wave = {"time": time, "i(vvdd)": [0.0] * len(time)}
+    wave.update({f"i(v{pin.lower()})": [0.0] * len(time) for pin in ["CK", "A", "A_N"]})
+    for output, truth in TRUTH.items():
+        edges = [(event.time + ramp / 2 + DELAY, truth(event.after))
+                 for number, event in enumerate(events)
+                 if truth(event.before) != truth(event.after) and (number, output) != skip]
+        level = []
+        for t in time:
+            v = 0.0
+            for mid, rising in edges:
+                if t <= mid - length / 2:
+                    break
+                share = min((t - mid) / length + 0.5, 1.0)
+                v = VDD * share if rising else VDD * (1 - share)
+            level.append(v)
+        wave[f"v({output.lower()})"] = level
+    return wave, events, ramp, gap
+
+
+def test_measure_finds_the_built_delay():
+    cell = buffer()
+    wave, events, ramp, gap = transient(cell)
+    found = tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+    assert len(found["rise"]) == 8 and len(found["fall"]) == 8
+    assert {(e["related"], e["output"]) for e in found["rise"]} == {
+        ("A", "Y"), ("A_N", "Y_N"), ("CK", "Y"), ("CK", "Y_N")}
+    for entry in found["rise"] + found["fall"]:
+        assert entry["delay"] == pytest.approx(DELAY, abs=1e-15)
+        assert entry["slew"] == pytest.approx(SLEW, abs=1e-15)
+
+
+def test_output_stuck_low_raises():
+    cell = buffer()
+    events, _, _, _ = tel.schedule(cell, SLEW, LOAD, VDD)
+    number = next(n for n, event in enumerate(events) if event.pins == ["A"])
+    wave, events, ramp, gap = transient(cell, skip=(number, "Y"))
+    with pytest.raises(MeasureError, match="Y at 0.000 V after eval"):
+        tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)

@@ -6,8 +6,8 @@ ectel is a library of time-enclosed dual-rail (TEL) cells for IHP SG13G2. The ce
 
 | cell | function | size (um) | state |
 |---|---|---|---|
-| ectel_buf_1 | Y = CK·A, Y_N = CK·A_N | 7.20 x 7.56 | drawn, DRC and LVS clean, Liberty not yet |
-| ectel_tapiso_1 | pocket tap with 45 fF of MOS capacitance on VPW | 7.68 x 7.56 | drawn, DRC and LVS clean |
+| ectel_buf_1 | Y = CK·A, Y_N = CK·A_N | 7.20 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
+| ectel_tapiso_1 | pocket tap with 45 fF of MOS capacitance on VPW | 7.68 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
 
 The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decoder, delay and load cells) are not drawn yet. `signoff/pending` lists every cell, bench, check and fault that is still open.
 
@@ -16,17 +16,19 @@ The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decod
 | CDL schematic | cells/CELL.cdl |
 | layout generator | layout/CELL.py, written to build/gds/CELL.gds |
 | LEF | lef/CELL.lef and the site lef/ectel_site.lef, written from the GDS |
-| Verilog model | verilog/CELL.v |
+| Verilog model | verilog/CELL.v, with a specify block written by char/specify.py |
+| Liberty | lib/ectel_typ_1p20V_25C.lib and lib/ectel_slow_1p08V_125C.lib, written by char/characterise.py |
 | rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
 
-docs/library.md describes the frame, the pins and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
+docs/library.md describes the frame, the pins, the timing and power views and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
 
 ## Use
 
     make            # generate GDS and LEF under build/
-    make test       # what CI runs: build, extract, signoff run, own tests, pending list
+    make lib        # characterise the extracted cells at tt and ss into build/lib/
+    make test       # what CI runs: build, extract, characterise, signoff run, own tests, pending list
 
-`make views` copies the generated LEF over the committed files after a layout change. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`make views` copies the generated LEF and Liberty over the committed files and rewrites the specify blocks, after a change to a layout, a schematic or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

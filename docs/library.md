@@ -58,6 +58,61 @@ A pocket with a wide VPW tie and four NMOS capacitors (W = 0.96 um, L = 0.90 um)
 
 Every signal pin covers a crossing of the technology LEF's tracks (Metal2 at x = k·0.48, Metal1 at y = j·0.42), which layout/tracks.py checks on the committed LEF. VPW is the only Metal2 inside the cells and never touches a Metal1 rail.
 
+## Timing and power views
+
+The Liberty files are written by `char/characterise.py` from the netlists of `signoff extract` (build/extracted/CELL.spice) with the kit's ngspice models, and the Verilog specify blocks are written from the typical file by `char/specify.py`. Both are committed with their generators, and `make views` renews them.
+
+| file | corner | supply, temperature | models |
+|---|---|---|---|
+| lib/ectel_typ_1p20V_25C.lib | tt | 1.2 V, 25 C | mos_tt, res_typ, cap_typ |
+| lib/ectel_slow_1p08V_125C.lib | ss | 1.08 V, 125 C | mos_ss, res_wcs, cap_wcs |
+
+Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.12, 0.3 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run.
+
+### Arcs
+
+One transient at each slew and load runs four TEL cycles of ectel_buf_1. Two carry a 1 (A before A_N) and a 0 (A_N before A) after CK has risen alone, and two more carry the same values with the first-wave rail rising at the CK edge. A cell of two input pairs gets every value in both orders of arrival. Every table entry is the slowest of the cycles in which that arc occurs, so the evaluation arc of a rail covers both its first-wave and its second-wave arrival. After every edge each output must follow its function, and a run in which it does not is an error.
+
+| arc | timing_type | condition |
+|---|---|---|
+| A to Y, A_N to Y_N | combinational_rise | CK high, the rail rising to its output rising |
+| CK to Y, Y_N (rise) | combinational_rise | CK rising with the first-wave rail at the same edge, the earliest a rail driven from CK (a flip-flop or encoder) can arrive |
+| CK to Y, Y_N (fall) | combinational_fall | CK falling with every data rail falling at the same edge |
+
+No data rail is ever high while CK is low, so the outputs have no arc from a falling data rail.
+
+### Capacitance, leakage and energy
+
+Pin capacitance is charge over swing at 50 ps and 0.5 fF, the larger over the cycles for each edge. The VPW capacitance is the charge over a 0.1 V step of VPW in the precharge state. Leakage is the power from all sources at the DC operating point of each input state that the cycles hold. With CK high and no data rail up, the dynamic nodes float, and the DC point is that of a clock stopped high. cell_leakage_power is the mean over these states.
+
+Internal energy is the supply energy of each edge's settling window, less the leakage of the state that the edge leaves and the CV2 of any load it charges. The precharge energy at CK falling is shared equally between the two outputs. A CK rise that moves no output has a negative energy, because the CK driver pushes charge into VDD through the gates of the precharge PMOS. The CK fall returns it, and the cycle's sum is the supply energy.
+
+### What is simulated again
+
+The liberty and arcs checks of `signoff run` re-simulate the evaluation and precharge delays and slews at one grid point per table, the pin capacitances and leakage states. Signoff does not simulate the CK-rise arcs or any energy of a cell with `vectors`, and no check of it covers the VPW capacitance. tests/test_lib_second_sim.py simulates these again on the extracted netlists at tt, at 50 ps and 2 fF.
+
+| figure | second simulation | tolerance |
+|---|---|---|
+| CK to Y rise delay | a plain transient with `.meas`, CK and A rising together | 2% (the CK fall delay lies 6% away) |
+| energy of the CK-high and CK-low halves of a cycle | `.meas integ` of the supply current over each half of a 10 ns cycle | 5% |
+| VPW capacitance of both cells | AC analysis at 1 MHz in the precharge state | 10% |
+
+The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the load nearest to one ectel_buf_1 input pin (3.5 fF, so the 2 fF column). A path with a rise table only gets one delay.
+
+### Figures
+
+From lib/ as committed, at 50 ps and 2 fF.
+
+| figure | tt | ss |
+|---|---|---|
+| A to Y rise (ps) | 77.9 | 113.3 |
+| CK to Y rise (ps) | 76.4 | 111.2 |
+| CK to Y fall (ps) | 71.6 | 103.1 |
+| Y rise slew (ps) | 19.8 | 31.4 |
+| A, CK capacitance (fF) | 3.49, 4.21 | 3.37, 4.08 |
+| VPW capacitance, ectel_buf_1 and ectel_tapiso_1 (fF) | 4.53, 45.3 | 5.02, 42.8 |
+| leakage, precharge state (pW) | 234 | 1216 |
+
 ## Sign-off of two-row cells
 
 The configuration is signoff/ectel.toml. The following was seen in `signoff run` with signoff 1.6c.

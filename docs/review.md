@@ -7,7 +7,7 @@ Each finding of the design review of the plan, with the test or run that covers 
 | DR-1 | single-row pocket breaks NBL.e across VSS | Two-row frame in layout/frame.py. `make abut` (layout/abut.py, run by `make test`) places both cells in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, which hold N+Activ 0.18 from the VSS edge, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ and 0.995 with the pocket one grid step wider. The deck's own NBL.e does not catch that step (listed miss, pending row library:tool:nbl_e_beside_kit_nmos). |
 | DR-2 | pockets of cells sharing a rail break NBL.b and NBL.c | `make abut`: a second row pair shifted by one site shares the VDD rail with the first, TEL cell over TEL cell and over kit cells, with no violation. The abutment check of `signoff run` puts TEL cells above and below each other in 7.56 um rows. |
 | DR-3 | flip-flop setup and hold to CK have no datum | open: ectel_dff_1 and its arcs |
-| DR-4 | logic check and precharge arcs drive data rails high while CK is low | signoff/ectel.toml gives ectel_buf_1 `vectors` that keep the data rails low while CK is low, and logic passes at tt and ss. `legal` with `precharge` raised no data input (docs/library.md). tests/test_views.py::test_verilog_model checks X on both outputs for an overlap that lasts. Precharge arcs with falling data rails: open, char/. |
+| DR-4 | logic check and precharge arcs drive data rails high while CK is low | signoff/ectel.toml gives ectel_buf_1 `vectors` that keep the data rails low while CK is low, and logic passes at tt and ss. `legal` with `precharge` raised no data input (docs/library.md). tests/test_views.py::test_verilog_model checks X on both outputs for an overlap that lasts. The characteriser (char/tel.py) lowers every data rail at the CK fall, and the arcs check of `signoff run` re-simulates CK falling to Y and Y_N at one grid point at tt and ss within 5% or 2 ps, which passes. |
 | DR-5 | Metal2 track offset strands kit pins | tests/test_views.py::test_committed_pins_cover_a_track_crossing reads the tracks from the technology LEF (offset 0) and checks every signal pin of lef/*.lef. test_pin_just_off_a_crossing holds a pin 0.005 off both tracks. |
 | DR-6 | widened pull-down cannot flip the per-cycle charge rows | open: benches/balance_buf_1 and the widened pull-down faults |
 | DR-7 | mismatch-factor rows sat on their bound | open: mf_tot from the measured load in benches/balance_buf_1 |
@@ -15,7 +15,7 @@ Each finding of the design review of the plan, with the test or run that covers 
 | DR-9 | next-release rows block a first release | signoff/ectel.toml includes the whole locked limits file, and signoff/pending lists every row, cell and fault not met or not built |
 | DR-10 | a report that trusts port names misses VPW on VSS | open: reports/quiet.py |
 | DR-11 | balance benches overran CI | open: benches/balance_buf_1 |
-| DR-12 | characterisation overran its share | open: char/ |
+| DR-12 | characterisation overran its share | char/characterise.py runs one transient per slew and load that holds every arc of the cell, 25 points and one DC and bias deck per cell and corner, with ngspice choosing its step under 5 ps on one thread and as many workers as cores. In `make test` both corners took 28 s on 8 workers (stage 'build, extract, characterise'). Setup and hold by bisection: open, ectel_dff_1. |
 | DR-13 | tap bench could not measure the tap | The tap is sized from the charge budget: `make tapcap` gives 45.4 fF on VPW at tt, and tests/test_tap.py holds it above 40 fF and against the gate oxide. The bench tap_vpw with the feed resistance and isolbox junctions: open, benches/. |
 | DR-14 | NED limits met by construction | open: benches/balance_buf_1 and the study |
 | DR-15 | kit fill cells go everywhere in a routed block | `make abut` with sg13g2_fill_1 and fill_2 beside both cells in every flip, no violation. The routed block with fill cells: open, block/core. |
