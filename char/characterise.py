@@ -17,7 +17,7 @@ from measure import MeasureError, integral
 ROOT = Path(__file__).resolve().parent.parent
 
 # index grid: input slew (20-80) and total output load
-SLEWS_NS = [0.02, 0.05, 0.12, 0.3, 0.75]
+SLEWS_NS = [0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5, 0.75]
 LOADS_PF = [0.0005, 0.002, 0.006, 0.02, 0.06]
 
 # leakage, capacitance and input energy come from this point
@@ -70,7 +70,7 @@ def static_job(cell, corner, netlist, folder):
     lines += [f"alter @v{pin.lower()}[dc] = 0" for pin in driven]
     probes = [f"i(v{pin.lower()})" for pin in cell.bias]
     lines += ["set wr_singlescale", f"save {' '.join(probes)}",
-              f"tran 1e-12 {stop:.6e} 0 {10 * spice.MAX_STEP:.3e}",
+              f"tran 1e-12 {stop!r} 0 {10 * spice.MAX_STEP:.3e}",
               f"wrdata result.txt {' '.join(probes)}", ".endc", ".end", ""]
     log = spice.run(folder, "\n".join(lines))
     leakage = {}

@@ -150,7 +150,7 @@ def deck(cell, corner_header, netlist, slew, load, vdd):
     probes = columns(cell)
     lines += [".control", "set wr_singlescale",
               f"save {' '.join(probes)}",
-              f"tran 1e-12 {stop:.6e} 0 {MAX_STEP:.3e}",
+              f"tran 1e-12 {stop!r} 0 {MAX_STEP:.3e}",
               f"wrdata result.txt {' '.join(probes)}",
               ".endc", ".end", ""]
     return "\n".join(lines), events, ramp, gap, stop

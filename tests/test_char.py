@@ -305,6 +305,13 @@ def transient(cell, skip=None):
     return wave, events, ramp, gap
 
 
+@pytest.mark.parametrize("slew", [0.02e-9, 0.0316227766e-9])
+def test_deck_runs_to_the_stop_time_it_is_read_to(slew):
+    text, _, _, _, stop = tel.deck(buffer(), "* header", "cell.spice", slew, 1e-15, VDD)
+    written = float(next(line for line in text.splitlines() if line.startswith("tran ")).split()[2])
+    assert written == stop
+
+
 def test_measure_finds_the_built_delay():
     cell = buffer()
     wave, events, ramp, gap = transient(cell)

@@ -67,7 +67,7 @@ The Liberty files are written by `char/characterise.py` from the netlists of `si
 | lib/ectel_typ_1p20V_25C.lib | tt | 1.2 V, 25 C | mos_tt, res_typ, cap_typ |
 | lib/ectel_slow_1p08V_125C.lib | ss | 1.08 V, 125 C | mos_ss, res_wcs, cap_wcs |
 
-Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.12, 0.3 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run.
+Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. A run of the characteriser at the geometric midpoints of a grid without them gave delays up to 3.8% (7 ps) above the tables' linear interpolation, at tt. With them the same run gave at most 1.6% (2.9 ps) for delays and 2.1% (1.3 ps) for slews. That run is not kept in the repository, and a new cell should be checked the same way.
 
 ### Arcs
 
