@@ -20,7 +20,7 @@ ROOT = Path(__file__).resolve().parent.parent
 SLEWS_NS = [0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5, 0.75]
 LOADS_PF = [0.0005, 0.002, 0.006, 0.02, 0.06]
 
-# leakage, capacitance and input energy come from this point
+# pin capacitance comes from this point
 REFERENCE = (1, 0)
 
 # bias pins swing this far for their charge over swing

@@ -3,9 +3,7 @@ import re
 import subprocess
 from pathlib import Path
 
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
-OSDI = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/osdi"
+KIT = "ihp-sg13g2"
 
 # the limits file's corners; res and cap follow the process
 CORNERS = {
@@ -33,16 +31,26 @@ class SimulationError(RuntimeError):
     pass
 
 
+def kit():
+    if not os.environ.get("PDK_ROOT"):
+        raise SimulationError("PDK_ROOT is not set")
+    path = Path(os.environ["PDK_ROOT"]) / KIT / "libs.tech/ngspice"
+    if not path.is_dir():
+        raise SimulationError(f"{path} not found")
+    return path
+
+
 def header(corner, title):
     """Title line, corner models and temperature of a deck."""
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}")
     c = CORNERS[corner]
+    models = kit() / "models"
     return "\n".join([
         f"* {title}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{c['process']}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {models}/cornerMOSlv.lib mos_{c['process']}",
+        f".lib {models}/cornerRES.lib res_{c['res']}",
+        f".lib {models}/cornerCAP.lib cap_{c['cap']}",
         f".temp {c['temp']}",
         f".param vdd={c['vdd']}",
         ".option method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-17",
@@ -62,7 +70,7 @@ def run(folder, deck):
     """Run one deck in its own folder on one thread; return the log text."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI))
+    (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=kit() / "osdi"))
     (folder / "deck.sp").write_text(deck)
     done = subprocess.run(
         ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

@@ -7,8 +7,6 @@ from pathlib import Path
 from measure import MeasureError, edge, integral
 from spice import MAX_STEP, pwl
 
-ROOT = Path(__file__).resolve().parent.parent
-
 # 20-80 slew of a straight ramp is 0.6 of its length
 RAMP_PER_SLEW = 1 / 0.6
 

@@ -44,6 +44,16 @@ def test_bad_wrdata_raises(name, message):
         spice.read_wrdata(CASES / name, ["v(a)", "v(b)"], 3e-10)
 
 
+@pytest.mark.parametrize("value", [None, "/nokit"])
+def test_kit_must_be_found(monkeypatch, value):
+    if value is None:
+        monkeypatch.delenv("PDK_ROOT", raising=False)
+    else:
+        monkeypatch.setenv("PDK_ROOT", value)
+    with pytest.raises(spice.SimulationError):
+        spice.header("tt", "probe")
+
+
 # crossings and integrals
 def ramp(rising):
     """0 to VDD (or back) from 1 ns to 1.1 ns, sampled every 10 ps up to 3 ns."""

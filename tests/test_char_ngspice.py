@@ -76,23 +76,17 @@ def test_tap_leakage_read(tmp_path):
     assert 1e-15 < caps["VPW"] < 1e-12
 
 
-def test_missing_leakage_line_raises(tmp_path, monkeypatch):
-    def drop(text):
+@pytest.mark.parametrize("replacement, message", [
+    ("\nleak_0 ", "no single leakage figure for state 0"),
+    ("\nleakage_0 2.1x", "cannot read leakage"),
+])
+def test_bad_leakage_line_raises(tmp_path, monkeypatch, replacement, message):
+    def edit(text):
         assert "\nleakage_0 " in text
-        return text.replace("\nleakage_0 ", "\nleak_0 ")
+        return text.replace("\nleakage_0 ", replacement)
 
-    edit_log(monkeypatch, drop)
-    with pytest.raises(spice.SimulationError, match="no single leakage figure for state 0"):
-        static(tmp_path)
-
-
-def test_garbled_leakage_line_raises(tmp_path, monkeypatch):
-    def garble(text):
-        assert "\nleakage_0 " in text
-        return text.replace("\nleakage_0 ", "\nleakage_0 2.1x")
-
-    edit_log(monkeypatch, garble)
-    with pytest.raises(spice.SimulationError, match="cannot read leakage"):
+    edit_log(monkeypatch, edit)
+    with pytest.raises(spice.SimulationError, match=message):
         static(tmp_path)
 
 

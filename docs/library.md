@@ -101,7 +101,7 @@ The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the
 
 ### Figures
 
-From lib/ as committed, at 50 ps and 2 fF.
+From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances at 0.5 fF.
 
 | figure | tt | ss |
 |---|---|---|

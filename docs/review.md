@@ -15,7 +15,7 @@ Each finding of the design review of the plan, with the test or run that covers 
 | DR-9 | next-release rows block a first release | signoff/ectel.toml includes the whole locked limits file, and signoff/pending lists every row, cell and fault not met or not built |
 | DR-10 | a report that trusts port names misses VPW on VSS | open: reports/quiet.py |
 | DR-11 | balance benches overran CI | open: benches/balance_buf_1 |
-| DR-12 | characterisation overran its share | char/characterise.py runs one transient per slew and load that holds every arc of the cell, 25 points and one DC and bias deck per cell and corner, with ngspice choosing its step under 5 ps on one thread and as many workers as cores. In `make test` both corners took 28 s on 8 workers (stage 'build, extract, characterise'). Setup and hold by bisection: open, ectel_dff_1. |
+| DR-12 | characterisation overran its share | char/characterise.py runs one transient per slew and load that holds every arc of the cell, 40 points and one DC and bias deck per cell and corner, with ngspice choosing its step under 5 ps on one thread and as many workers as cores. In a clean-clone `.ci/run` held to two cores with taskset, tt took 50 s and ss 48 s on 2 workers, and the stage 'build, extract, characterise' 101 s of its 20 minutes. Setup and hold by bisection: open, ectel_dff_1. |
 | DR-13 | tap bench could not measure the tap | The tap is sized from the charge budget: `make tapcap` gives 45.4 fF on VPW at tt, and tests/test_tap.py holds it above 40 fF and against the gate oxide. The bench tap_vpw with the feed resistance and isolbox junctions: open, benches/. |
 | DR-14 | NED limits met by construction | open: benches/balance_buf_1 and the study |
 | DR-15 | kit fill cells go everywhere in a routed block | `make abut` with sg13g2_fill_1 and fill_2 beside both cells in every flip, no violation. The routed block with fill cells: open, block/core. |
