@@ -4,7 +4,7 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from measure import MeasureError, edge, integral
+from measure import MeasureError, edge, integral, value_at
 from spice import MAX_STEP, pwl
 
 # 20-80 slew of a straight ramp is 0.6 of its length
@@ -175,7 +175,7 @@ def measure(cell, wave, events, ramp, gap, vdd, load):
             was = cell.value(output, event.before)
             now = cell.value(output, event.after)
             level = wave[f"v({output.lower()})"]
-            final = level[min(range(len(time)), key=lambda i: abs(time[i] - (end - 1e-12)))]
+            final = value_at(time, level, end - 1e-12)
             if abs(final - now * vdd) > 0.1 * vdd:
                 raise MeasureError(f"{cell.name}: {output} at {final:.3f} V after "
                                    f"{event.kind} at {event.time:.4g} s, expected {now}")

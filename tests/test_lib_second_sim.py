@@ -9,6 +9,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import liberty
 import spice
+import tel
 
 CASES = ROOT / "tests/cases"
 EXTRACTED = ROOT / "build/extracted"
@@ -113,7 +114,7 @@ def test_cycle_energy_halves_against_internal_power(tmp_path):
 @pytest.mark.parametrize("cell", ["ectel_buf_1", "ectel_tapiso_1"])
 def test_bias_capacitance_against_small_signal(tmp_path, cell):
     path = netlist(cell)
-    ports = spice_ports(path, cell)
+    ports = tel.subckt_ports(path, cell)
     inputs = "\n".join(f"v{p.lower()} {p.lower()} 0 0" for p in ports
                        if p not in ("VDD", "VSS", "VPW"))
     log = simulate(tmp_path, "second_bias_cap.sp", netlist=path, cell=cell,
@@ -125,10 +126,3 @@ def test_bias_capacitance_against_small_signal(tmp_path, cell):
                         .attrs["capacitance"]) * 1e-12
     assert capacitance == pytest.approx(small_signal, rel=0.1)
 
-
-def spice_ports(path, cell):
-    for line in path.read_text().splitlines():
-        words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt" and words[1] == cell:
-            return words[2:]
-    raise AssertionError(f"{path}: no subcircuit {cell}")
