@@ -5,8 +5,9 @@ FRAME := layout/frame.py layout/devices.py layout/schematic.py rules/table.py ru
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
 CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/cells.toml
+BLOCK := build/block/results/ihp-sg13g2/ectel_core/base
 
-.PHONY: all gds lef lib views extract abut tapcap signoff pytest test clean
+.PHONY: all gds lef lib views extract block abut tapcap signoff pytest test clean
 
 all: gds lef
 
@@ -41,6 +42,15 @@ build/lib/ectel_typ_1p20V_25C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
 
 build/lib/ectel_slow_1p08V_125C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
 	$(PYTHON) char/characterise.py --corner ss -o $@
+
+block: $(BLOCK)/6_final.gds
+
+# the whole flow runs again on any change, because it takes under two minutes
+$(BLOCK)/6_final.gds: block/checks.tcl $(wildcard block/core/*) $(CELLS:%=build/gds/%.gds) build/lef/ectel_site.lef $(CELLS:%=build/lef/%.lef) $(LIBS)
+	rm -rf build/block
+	mkdir -p build/block
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/block/core/config.mk WORK_HOME=$(CURDIR)/build/block > build/block/flow.txt 2>&1 || { tail -n 40 build/block/flow.txt; exit 1; }
+	grep -E '^ectel|^Design area' build/block/flow.txt
 
 # ngspice reads the kit's models through the .spiceinit beside the deck
 tapcap: extract

@@ -1,7 +1,7 @@
 Design review cases
 ===================
 
-The cases below were found by reading the plan and were judged against it, not simulated, because the parts they concern (the delay cell, the wave-order check and the block flow) are not built yet. Each holds for the plan as written. The rule it sets is part of the description of that part, and the case stands in ``signoff/pending`` until the part is built and the case is run.
+The cases below were found by reading the plan and were judged against it, not simulated. Each holds for the plan as written. The rule it sets is part of the description of the part it concerns, and the case stands in ``signoff/pending`` until that part is built and the case is run. The delay cell and the wave-order check are not built yet. The block flow of block/core is, and the third case is run against it.
 
 Mismatch between local delay cells
 ----------------------------------
@@ -22,4 +22,4 @@ Kit cells on TEL rails and VTRIM
 
 The plan keeps the resizer and the clock-tree tools off VPW only. Port buffering, slew repair or hold repair may still put an sg13g2 buffer on one rail of a TEL pair, which delays one value's first wave by a buffer delay and puts an NMOS outside a pocket. A port buffer on VTRIM turns a 0.2 V trim voltage into a logic level. Neither gate-level simulation nor the cell checks see this.
 
-Rule: the block flow sets dont_touch on every TEL rail and on VTRIM, leaves them out of port buffering, repairs rails only with TEL cells on both rails, and fails when a kit cell drives any of these nets. Pending row: ``library:block:tel_nets_untouched``.
+Rule: the block flow sets dont_touch on every TEL rail and on VTRIM, leaves them out of port buffering, repairs rails only with TEL cells on both rails, and fails when a kit cell drives any of these nets. block/core now does this for every net on a TEL cell's signal pins, VPW and CK among them, and repairs no rail at all. The procedure ``ectel_check_drivers`` in ``block/checks.tcl`` ends the flow, and ``tests/test_block.py`` plants a kit buffer on a rail and on VPW and runs port buffering without dont_touch. VTRIM joins the same nets when the delay cell is drawn.

@@ -20,7 +20,7 @@ build() {
 }
 
 routed() {
-    echo "no routed block yet: ectel:routed stands in signoff/pending"
+    make --no-print-directory block
 }
 
 run_signoff() {

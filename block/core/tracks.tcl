@@ -1,0 +1,2 @@
+# pitch and offset of every routing layer as the technology LEF states them
+make_tracks

@@ -19,20 +19,22 @@ The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decod
 | Verilog model | verilog/CELL.v, with a specify block written by char/specify.py |
 | Liberty | lib/ectel_typ_1p20V_25C.lib and lib/ectel_slow_1p08V_125C.lib, written by char/characterise.py |
 | rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
+| routed block | block/core, placed and routed by OpenROAD-flow-scripts into build/block |
 
-docs/library.md describes the frame, the pins, the timing and power views and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
+docs/library.md describes the frame, the pins, the timing and power views, the routed block and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
 
 ## Use
 
     make            # generate GDS and LEF under build/
     make lib        # characterise the extracted cells at tt and ss into build/lib/
-    make test       # what CI runs: build, extract, characterise, signoff run, own tests, pending list
+    make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
+    make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
 `make views` copies the generated LEF and Liberty over the committed files and rewrites the specify blocks, after a change to a layout, a schematic or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 
-The project needs the machine's EDA set: KLayout with its Python module, Magic, Netgen, ngspice, Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Sign-off is the `signoff` command, which is not part of this repository:
+The project needs the machine's EDA set: KLayout with its Python module, Magic, Netgen, ngspice, Icarus Verilog, OpenROAD and Yosys, OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 kit under `$PDK_ROOT`. Sign-off is the `signoff` command, which is not part of this repository:
 
     signoff run signoff/ectel.toml
 

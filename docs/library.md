@@ -113,6 +113,42 @@ From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances 
 | VPW capacitance, ectel_buf_1 and ectel_tapiso_1 (fF) | 4.53, 45.3 | 5.02, 42.8 |
 | leakage, precharge state (pW) | 234 | 1216 |
 
+## Routed block
+
+block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files.
+
+| part | contents |
+|---|---|
+| TEL logic | a chain of four ectel_buf_1 from A0, A0_N to Y0, Y0_N, and one ectel_buf_1 from A1, A1_N driving three more (Y1, Y2, and Y3 through a rail swap) |
+| kit logic | D0 and D1 through sg13g2_xor2_1 and sg13g2_inv_1 to Q, with the port buffers of the flow |
+| pins | CK, VPW, the TEL pairs, D0, D1 and Q |
+| core | 96 x 60.48 um (16 kit rows) at (19.2, 18.9), on the Metal1 and Metal2 track grids |
+
+The netlist block/core/core.v is structural, so synthesis only copies it. The flow differs from the platform's in these steps:
+
+| step | file | what it does |
+|---|---|---|
+| before floorplan | block/core/untouched.tcl | sets dont_touch on every net of a TEL cell's signal pins (the rails, CK and VPW), so that port buffering and the resizer leave them alone |
+| tracks | block/core/tracks.tcl | `make_tracks` with the technology LEF's pitches and offsets (Metal1 0.42, Metal2 0.48, offset 0) in place of the platform's make_tracks.tcl |
+| tap cells | block/core/rows.tcl | removes the ectel_2row rows of ADDITIONAL_SITES, builds one at each flipped kit row (VDD at its bottom edge) that has an unflipped kit row above it, and places ectel_tapiso_1 at each row start and every 40 um after it, with its VPW pin on the VPW net |
+| after detailed placement | block/core/rails.tcl | the rail check below |
+| after the final report | block/core/final.tcl | the rail check again, with the fill cells, and the check of the TEL nets' drivers |
+
+The procedures are in block/checks.tcl. ADDITIONAL_SITES alone starts the two-row rows at the core's bottom edge, where the first kit row has VSS, so that both VDD rails of every TEL cell would lie on VSS followpins. The rebuilt rows start at 22.68 um and repeat every 7.56 um, so each TEL cell spans a flipped and an unflipped kit row that share the VSS rail in its middle. The rail check takes every full-width Metal1 rail of every placed cell and fails the flow when the rail does not lie within the height of a followpin of its own net, or touches one of another net. The driver check fails the flow when a kit cell drives a net of a TEL cell's signal pins, when VPW reaches any pin other than a TEL cell's VPW, or when a TEL cell's VPW pin is on another net.
+
+CK has no clock tree. A clock on the CK port makes the TEL cells' CK pins clock-tree sinks and carries the clock through the CK to Y arcs onto the rails, so the block's SDC uses a virtual clock and CK is a dont_touch net driven straight from its pin.
+
+The figures below come from `make block` on this machine (8 cores) and the routed check of `signoff run`.
+
+| figure | value |
+|---|---|
+| instances | 387: 8 ectel_buf_1, 21 ectel_tapiso_1, 5 kit logic cells and 353 fill and decap cells |
+| design area without fill | 1696 um2, 29% of the core |
+| flow time | 48 s |
+| routed check | DRC with no violation, LVS with 880 devices and 19 pins matched, VPW a pin of its own |
+
+The check does not cover the block's timing, antennas or density.
+
 ## Sign-off of two-row cells
 
 The configuration is signoff/ectel.toml. The following was seen in `signoff run` with signoff 1.6c.
