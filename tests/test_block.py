@@ -221,6 +221,22 @@ def test_taps_at_their_pitch(tmp_path):
     assert {net for _, _, net in taps} == {"VPW"}
 
 
+def test_rows_without_a_vdd_pair_fail(tmp_path):
+    body = ("foreach row [$block getRows] {\n"
+            "  if {[$row getOrient] eq \"MX\"} { odb::dbRow_destroy $row }\n"
+            "}\n"
+            "ectel_build_rows ectel_2row")
+    code, out = floorplan(tmp_path, body)
+    assert code == 1
+    assert "no pair of kit rows with VDD at both outer edges" in out
+
+
+def test_taps_without_their_master_fail(tmp_path):
+    code, out = floorplan(tmp_path, "ectel_build_rows ectel_2row\nectel_place_taps nokit_tap VPW 40.0")
+    assert code == 1
+    assert "no master nokit_tap" in out
+
+
 def test_taps_without_their_net_fail(tmp_path):
     code, out = floorplan(tmp_path, "ectel_build_rows ectel_2row\nectel_place_taps ectel_tapiso_1 NOKIT 40.0")
     assert code == 1
