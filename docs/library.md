@@ -138,13 +138,13 @@ The procedures are in block/checks.tcl. ADDITIONAL_SITES alone starts the two-ro
 
 CK has no clock tree. A clock on the CK port makes the TEL cells' CK pins clock-tree sinks and carries the clock through the CK to Y arcs onto the rails, so the block's SDC uses a virtual clock and CK is a dont_touch net driven straight from its pin.
 
-The figures below come from `make block` on this machine (8 cores) and the routed check of `signoff run`.
+The figures below come from the routed block stage of a clean-clone `.ci/run` and its routed check of `signoff run`.
 
 | figure | value |
 |---|---|
 | instances | 387: 8 ectel_buf_1, 21 ectel_tapiso_1, 5 kit logic cells and 353 fill and decap cells |
 | design area without fill | 1696 um2, 29% of the core |
-| flow time | 48 s |
+| stage time | 51 s on 8 cores, 44 s on 2 cores (taskset), of which the flow's steps log 7 s |
 | routed check | DRC with no violation, LVS with 880 devices and 19 pins matched, VPW a pin of its own |
 
 The check does not cover the block's timing, antennas or density.
