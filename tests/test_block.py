@@ -29,6 +29,13 @@ def final(tmp_path, body):
     return openroad(tmp_path, RESULTS / "6_final.odb", body)
 
 
+def refused(result, message):
+    code, out = result
+    assert code == 1, out
+    assert message in out, out
+    return out
+
+
 def move(name, dx, dy):
     return (f"set inst [$block findInst {name}]\n"
             f"lassign [$inst getLocation] x y\n"
@@ -44,18 +51,15 @@ def test_rails_of_the_routed_block(tmp_path):
 
 
 def test_cell_one_kit_row_up_fails(tmp_path):
-    code, out = final(tmp_path, move("chain1", 0, 3780) + "ectel_check_rails $block")
-    assert code == 1
-    assert "chain1/VDD (VDD) lies on a VSS followpin" in out
+    refused(final(tmp_path, move("chain1", 0, 3780) + "ectel_check_rails $block"),
+            "chain1/VDD (VDD) lies on a VSS followpin")
 
 
 def test_cell_one_unit_off_its_rails_fails(tmp_path):
-    code, out = final(tmp_path, move("chain1", 0, 1) + "ectel_check_rails $block")
-    assert code == 1
-    assert "chain1/VDD at" in out and "is off the VDD followpin" in out
-    code, out = final(tmp_path, move("chain1", 0, -1) + "ectel_check_rails $block")
-    assert code == 1
-    assert "is off the VDD followpin" in out
+    for step in (1, -1):
+        out = refused(final(tmp_path, move("chain1", 0, step) + "ectel_check_rails $block"),
+                      "is off the VDD followpin")
+        assert "chain1/VDD at" in out
 
 
 def test_mirrored_cell_keeps_its_rails(tmp_path):
@@ -70,15 +74,12 @@ def test_kit_cell_upside_down_fails(tmp_path):
             "$inst setOrient [expr {[$inst getOrient] eq \"R0\" ? \"MX\" : \"R0\"}]\n"
             "$inst setLocation {*}$place\n"
             "ectel_check_rails $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "cmos2/VSS (VSS) lies on a VDD followpin" in out
+    refused(final(tmp_path, body), "cmos2/VSS (VSS) lies on a VDD followpin")
 
 
 def test_rail_pin_on_no_net_fails(tmp_path):
-    code, out = final(tmp_path, "[[$block findInst fan2] findITerm VSS] disconnect\nectel_check_rails $block")
-    assert code == 1
-    assert "fan2/VSS is on no net" in out
+    body = "[[$block findInst fan2] findITerm VSS] disconnect\nectel_check_rails $block"
+    refused(final(tmp_path, body), "fan2/VSS is on no net")
 
 
 def test_block_without_followpins_fails(tmp_path):
@@ -86,9 +87,7 @@ def test_block_without_followpins_fails(tmp_path):
             "  foreach swire [$net getSWires] { odb::dbSWire_destroy $swire }\n"
             "}\n"
             "ectel_check_rails $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "no Metal1 followpins" in out
+    refused(final(tmp_path, body), "no Metal1 followpins")
 
 
 # drivers of TEL nets
@@ -125,9 +124,7 @@ def test_kit_buffer_on_a_rail_fails(tmp_path):
             "[$buffer findITerm A] connect $rail\n"
             "[$buffer findITerm X] connect $moved\n"
             "ectel_check_drivers $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "planted (sg13g2_buf_1) drives TEL net planted_net" in out
+    refused(final(tmp_path, body), "planted (sg13g2_buf_1) drives TEL net planted_net")
 
 
 def test_kit_cell_on_vpw_fails(tmp_path):
@@ -136,9 +133,7 @@ def test_kit_cell_on_vpw_fails(tmp_path):
             "$vpw setDoNotTouch 0\n"
             "[$buffer findITerm A] connect $vpw\n"
             "ectel_check_drivers $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "VPW reaches planted/A" in out
+    refused(final(tmp_path, body), "VPW reaches planted/A")
 
 
 def test_vpw_pin_on_another_net_fails(tmp_path):
@@ -148,9 +143,7 @@ def test_vpw_pin_on_another_net_fails(tmp_path):
             "$pin disconnect\n"
             "$pin connect [$block findNet VSS]\n"
             "ectel_check_drivers $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "fan0/VPW is not on net VPW" in out
+    refused(final(tmp_path, body), "fan0/VPW is not on net VPW")
 
 
 def test_block_without_tel_cells_fails(tmp_path):
@@ -159,9 +152,7 @@ def test_block_without_tel_cells_fails(tmp_path):
             "  if {[ectel_is_tel $inst]} { odb::dbInst_destroy $inst }\n"
             "}\n"
             "ectel_check_drivers $block")
-    code, out = final(tmp_path, body)
-    assert code == 1
-    assert "no TEL nets" in out
+    refused(final(tmp_path, body), "no TEL nets")
 
 
 # rows and taps on the floorplan before the tap step
@@ -200,9 +191,7 @@ def test_rows_built_on_vdd_rails(tmp_path):
 
 
 def test_rows_without_the_site_fail(tmp_path):
-    code, out = floorplan(tmp_path, "ectel_build_rows nokit_site")
-    assert code == 1
-    assert "no rows of site nokit_site" in out
+    refused(floorplan(tmp_path, "ectel_build_rows nokit_site"), "no rows of site nokit_site")
 
 
 def test_taps_at_their_pitch(tmp_path):
@@ -226,21 +215,17 @@ def test_rows_without_a_vdd_pair_fail(tmp_path):
             "  if {[$row getOrient] eq \"MX\"} { odb::dbRow_destroy $row }\n"
             "}\n"
             "ectel_build_rows ectel_2row")
-    code, out = floorplan(tmp_path, body)
-    assert code == 1
-    assert "no pair of kit rows with VDD at both outer edges" in out
+    refused(floorplan(tmp_path, body), "no pair of kit rows with VDD at both outer edges")
 
 
 def test_taps_without_their_master_fail(tmp_path):
-    code, out = floorplan(tmp_path, "ectel_build_rows ectel_2row\nectel_place_taps nokit_tap VPW 40.0")
-    assert code == 1
-    assert "no master nokit_tap" in out
+    body = "ectel_build_rows ectel_2row\nectel_place_taps nokit_tap VPW 40.0"
+    refused(floorplan(tmp_path, body), "no master nokit_tap")
 
 
 def test_taps_without_their_net_fail(tmp_path):
-    code, out = floorplan(tmp_path, "ectel_build_rows ectel_2row\nectel_place_taps ectel_tapiso_1 NOKIT 40.0")
-    assert code == 1
-    assert "no net NOKIT" in out
+    body = "ectel_build_rows ectel_2row\nectel_place_taps ectel_tapiso_1 NOKIT 40.0"
+    refused(floorplan(tmp_path, body), "no net NOKIT")
 
 
 # kit fill cells beside TEL cells (DR-15)

@@ -19,7 +19,8 @@ export ADDITIONAL_TYP_LIBS = $(ECTEL)/build/lib/ectel_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ECTEL)/build/lib/ectel_slow_1p08V_125C.lib
 export ADDITIONAL_SITES = ectel_2row
 
-# core origin on the Metal2 and Metal1 track grids, TopMetal straps need the width
+# core origin on the Metal1 and Metal2 track grids, and a core wide and tall
+# enough for the TopMetal straps of the platform grid
 export DIE_AREA = 0 0 134.4 98.28
 export CORE_AREA = 19.2 18.9 115.2 79.38
 export MAKE_TRACKS = $(BLOCK)/tracks.tcl
