@@ -20,8 +20,9 @@ The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decod
 | Liberty | lib/ectel_typ_1p20V_25C.lib and lib/ectel_slow_1p08V_125C.lib, written by char/characterise.py |
 | rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
 | routed block | block/core, placed and routed by OpenROAD-flow-scripts into build/block |
+| benches | benches/CELL.sp with their post scripts, run on the extracted cells by `signoff run` for the specification's rows |
 
-docs/library.md describes the frame, the pins, the timing and power views, the routed block and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
+docs/library.md describes the frame, the pins, the timing and power views, the balance figures, the routed block and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
 
 ## Use
 
@@ -30,7 +31,7 @@ docs/library.md describes the frame, the pins, the timing and power views, the r
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`make views` copies the generated LEF and Liberty over the committed files and rewrites the specify blocks, after a change to a layout, a schematic or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF and Liberty over the committed files and rewrites the specify blocks, after a change to a layout, a schematic or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

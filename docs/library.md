@@ -113,6 +113,53 @@ From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances 
 | VPW capacitance, ectel_buf_1 and ectel_tapiso_1 (fF) | 4.53, 45.3 | 5.02, 42.8 |
 | leakage, precharge state (pW) | 234 | 1216 |
 
+## Balance
+
+The bench balance_buf_1 (benches/balance_buf_1.sp) runs the extracted ectel_buf_1 for three 4 ns cycles, each starting from precharge: a warm-up cycle of value 0, then value 1 and value 0. CK is high for 2 ns. The first rail's input rises 0.3 ns after CK and the second rail's 0.7 ns after that, and every input falls with CK. Inputs and CK are ideal 50 ps ramps. Y drives A and Y_N drives A_N of one more ectel_buf_1, which has a supply of its own, and C_add is added to Y_N. Only the supply of the cell under test is integrated. signoff runs the deck for each C_add of the spec rows and then benches/balance.py, which reads the measures from the ngspice log and prints these figures:
+
+| figure | definition |
+|---|---|
+| q_cycle_fc, e_cycle_fj | supply charge from one CK rise to the next, and that times VDD, the larger over both values |
+| ned_pct | (max - min) / max of the cycle energy over both values |
+| eval_spread_pct | (max - min) / mean over both values of the first rail's delay from its own input, 50% to 50% |
+| mf_tot | C_false / C_true + C_add / min(C_true, C_false), with C_true and C_false the charge over swing into the load cell's A and A_N during the cycle of value 1 |
+
+ngspice prints the integrals to six digits, so ned_pct resolves about 0.001%. A figure of 0 means that both cycles drew the same charge to that resolution.
+
+The figures below come from the spec check of `signoff run` in `make test`.
+
+| C_add (fF) | q_cycle_fc tt, ss | e_cycle_fj tt, ss | ned_pct tt, ss | first-rail delay, value 1 and value 0 (ps), tt | the same at ss | mf_tot tt, ss |
+|---|---|---|---|---|---|---|
+| 0 | 30.06, 27.15 | 36.07, 29.32 | 0.0007, 0.0011 | 67.4, 67.3 | 102.1, 102.0 | 0.999, 0.999 |
+| 3.2 | 34.20, 30.87 | 41.03, 33.34 | 0.0003, 0.0010 | 67.4, 77.8 | 102.1, 118.4 | 1.92, 1.95 |
+| 6.4 | 38.21, 34.48 | 45.85, 37.23 | 0.0008, 0.0003 | 67.4, 87.4 | 102.1, 133.4 | 2.84, 2.90 |
+| 9.6 | 42.16, 38.02 | 50.59, 41.07 | 0.0009, 0 | 67.4, 96.6 | 102.1, 147.8 | 3.76, 3.86 |
+
+| row | limit | worst | state |
+|---|---|---|---|
+| ned_buf_1 | at most 0.2% | 0.0011% (ss, C_add 0) | met |
+| spread_buf_1 | at most 5% at C_add 0 | 0.12% (ss) | met |
+| ned_buf_1_mismatch, 30 samples at tt and 9.6 fF | at most 0.2% | 0.0014% (sample 8) | met |
+| mf_buf_1, stretch | at least 4 at 9.6 fF | 3.76 (tt) | missed |
+| energy_buf_1, stretch | at most 9.76 fJ at C_add 0 | 36.07 fJ (tt) | missed |
+
+The nominal loads measure 3.48 fF at tt and 3.36 fF at ss, so 9.6 fF on the false rail gives mf_tot under 4. The stretch row's bound 4 is the paper's 1 + 9.6 / 3.2. The cycle energy is 3.7 times the paper's 65 nm figure. Every dynamic node, both rails and both load inputs charge once each cycle whatever the value, about 21 fF in all at tt, which is why ned_pct stays near the print resolution. The added load moves the first-wave delay of its rail by about 3 ps per fF, so the spread at C_add 9.6 fF is 36%. The spread row is judged at C_add 0 only, and the wave-order check must allow for the loaded rail's later first wave.
+
+The figures that signoff does not simulate again are compared in tests/test_balance.py with a hand calculation from the extracted netlist and with the committed Liberty:
+
+| figure | against | seen | tolerance |
+|---|---|---|---|
+| q_cycle_fc, tt, C_add 0 | VDD times the extracted wiring, gate-oxide and zero-bias junction capacitance of the six dynamic nodes and the load inputs | 30.06 against 25.59 fC | 25% |
+| q_cycle_fc at 9.6 fF less that at 0, tt | VDD times 9.6 fF | 12.10 against 11.52 fC | 10% |
+| mf_tot, tt, 9.6 fF | the same with the load input capacitance by hand (3.45 fF) | 3.763 against 3.782 | 10% |
+| value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.3 against 28.2 ps | 15% |
+
+The hand figure for the cycle charge is low because it leaves out the crowbar current of the output inverters and the charge that flows while the inputs fall against the precharge PMOS. The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail.
+
+### Widened pull-down
+
+tests/faults/widened_pulldown_buf_1.patch widens the true rail's stack (MN1 and MN2) from 0.74 to 1.11 um in the schematic and the layout generator. It is planted twice in signoff/ectel.toml. Against spread_buf_1 it is caught: the spread rises to 10.4% at tt and 12.5% at ss. Against ned_buf_1 it is not caught, because ned_pct stays at most 0.0019% (ss, 9.6 fF) while the cycle charge grows to 33.50 fC at tt. The pending row ectel:faults:widened_pulldown_ned_buf_1 keeps that miss. The widened layout breaks M1.b once beside the A contact, which the fault entries do not judge, since they run only the balance rows.
+
 ## Routed block
 
 block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files.
