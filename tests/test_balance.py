@@ -179,7 +179,7 @@ def test_spice_numbers():
         balance.spice_number("9.6 fF")
 
 
-# figures of the signoff run against hand calculations and the Liberty
+# figures of the signoff run against the extracted capacitances and the Liberty
 
 def bench_run(point):
     folder = RUNS / point
@@ -232,8 +232,8 @@ def test_cycle_charge_against_the_switched_capacitance():
     total = node_capacitance(EXTRACTED)
     switched = sum(total[net] for net in ("x", "x_n", "m", "m_n", "Y", "Y_N")) + total["A"] + total["A_N"]
     _, figures = bench_run("tt_cadd_0")
-    hand = VDD * switched * 1e15
-    assert figures["q_cycle_fc"] == pytest.approx(hand, rel=0.25), f"bench {figures['q_cycle_fc']:.2f} fC, hand {hand:.2f} fC"
+    computed = VDD * switched * 1e15
+    assert figures["q_cycle_fc"] == pytest.approx(computed, rel=0.25), f"bench {figures['q_cycle_fc']:.2f} fC, computed {computed:.2f} fC"
 
 
 def test_added_load_costs_its_own_charge():
@@ -248,8 +248,8 @@ def test_mismatch_factor_against_the_input_capacitance():
     total = node_capacitance(EXTRACTED)
     true, false = total["A"] * 1e15, total["A_N"] * 1e15
     _, figures = bench_run("tt_cadd_9.6f")
-    hand = false / true + 9.6 / min(true, false)
-    assert figures["mf_tot"] == pytest.approx(hand, rel=0.1), f"bench {figures['mf_tot']:.3f}, hand {hand:.3f}"
+    computed = false / true + 9.6 / min(true, false)
+    assert figures["mf_tot"] == pytest.approx(computed, rel=0.1), f"bench {figures['mf_tot']:.3f}, computed {computed:.3f}"
     assert figures["c_true_ff"] == pytest.approx(true, rel=0.1)
 
 

@@ -145,16 +145,16 @@ The figures below come from the spec check of `signoff run` in `make test`.
 
 The nominal loads measure 3.48 fF at tt and 3.36 fF at ss, so 9.6 fF on the false rail gives mf_tot under 4. The stretch row's bound 4 is the paper's 1 + 9.6 / 3.2. The cycle energy is 3.7 times the paper's 65 nm figure. Every dynamic node, both rails and both load inputs charge once each cycle whatever the value, about 21 fF in all at tt, which is why ned_pct stays near the print resolution. The added load moves the first-wave delay of its rail by about 3 ps per fF, so the spread at C_add 9.6 fF is 36%. The spread row is judged at C_add 0 only, and the wave-order check must allow for the loaded rail's later first wave.
 
-The figures that signoff does not simulate again are compared in tests/test_balance.py with a hand calculation from the extracted netlist and with the committed Liberty:
+The figures that signoff does not simulate again are compared in tests/test_balance.py with figures computed from the extracted netlist's capacitances and with the committed Liberty:
 
 | figure | against | seen | tolerance |
 |---|---|---|---|
 | q_cycle_fc, tt, C_add 0 | VDD times the extracted wiring, gate-oxide and zero-bias junction capacitance of the six dynamic nodes and the load inputs | 30.06 against 25.59 fC | 25% |
 | q_cycle_fc at 9.6 fF less that at 0, tt | VDD times 9.6 fF | 12.10 against 11.52 fC | 10% |
-| mf_tot, tt, 9.6 fF | the same with the load input capacitance by hand (3.45 fF) | 3.763 against 3.782 | 10% |
+| mf_tot, tt, 9.6 fF | the same with the load input capacitance computed from the extracted netlist (3.45 fF) | 3.763 against 3.782 | 10% |
 | value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.3 against 28.2 ps | 15% |
 
-The hand figure for the cycle charge is low because it leaves out the crowbar current of the output inverters and the charge that flows while the inputs fall against the precharge PMOS. The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail.
+The computed cycle charge is low because it leaves out the crowbar current of the output inverters and the charge that flows while the inputs fall against the precharge PMOS. The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail.
 
 ### Widened pull-down
 

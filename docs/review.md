@@ -10,7 +10,7 @@ Each finding of the design review of the plan, with the test or run that covers 
 | DR-4 | logic check and precharge arcs drive data rails high while CK is low | signoff/ectel.toml gives ectel_buf_1 `vectors` that keep the data rails low while CK is low, and logic passes at tt and ss. `legal` with `precharge` raised no data input (docs/library.md). tests/test_views.py::test_verilog_model checks X on both outputs for an overlap that lasts. The characteriser (char/tel.py) lowers every data rail at the CK fall, and the arcs check of `signoff run` re-simulates CK falling to Y and Y_N at one grid point at tt and ss within 5% or 2 ps, which passes. |
 | DR-5 | Metal2 track offset strands kit pins | tests/test_views.py::test_committed_pins_cover_a_track_crossing reads the tracks from the technology LEF (offset 0) and checks every signal pin of lef/*.lef. test_pin_just_off_a_crossing holds a pin 0.005 off both tracks. The routed block uses the technology LEF's tracks through block/core/tracks.tcl, and its GDS passes the routed check of `signoff run`. |
 | DR-6 | widened pull-down cannot flip the per-cycle charge rows | tests/faults/widened_pulldown_buf_1.patch widens the true stack of ectel_buf_1 by half and is planted against ned_buf_1 and spread_buf_1 in signoff/ectel.toml. The faults check of `signoff run` catches it through spread_buf_1 (10.4% at tt, 12.5% at ss against 5%). It does not catch it through ned_buf_1 (at most 0.0019% against 0.2%), a listed miss under the pending row ectel:faults:widened_pulldown_ned_buf_1. The AND, XOR and flip-flop faults are open with their cells. |
-| DR-7 | mismatch-factor rows sat on their bound | benches/balance.py computes mf_tot from the charge over swing of one ectel_buf_1 input pair as the nominal load (3.48 fF at tt). The spec check of `signoff run` reports 3.76 at tt and 3.86 at ss for 9.6 fF against the stretch bound 4. tests/test_balance.py compares it with the input capacitance taken by hand from the extracted netlist (3.782) and tests the bound from both sides. |
+| DR-7 | mismatch-factor rows sat on their bound | benches/balance.py computes mf_tot from the charge over swing of one ectel_buf_1 input pair as the nominal load (3.48 fF at tt). The spec check of `signoff run` reports 3.76 at tt and 3.86 at ss for 9.6 fF against the stretch bound 4. tests/test_balance.py compares it with the figure from the input capacitance of the extracted netlist (3.782) and tests the bound from both sides. |
 | DR-8 | nothing checks the order of the two waves | open: block/waves.py |
 | DR-9 | next-release rows block a first release | signoff/ectel.toml includes the whole locked limits file, and signoff/pending lists every row, cell and fault not met or not built |
 | DR-10 | a report that trusts port names misses VPW on VSS | open: reports/quiet.py |
