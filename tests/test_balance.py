@@ -196,16 +196,13 @@ def node_capacitance(netlist):
     """
     oxide = {"n": 3.9 * 8.854e-12 / 2.2404e-9, "p": 3.9 * 8.854e-12 / 1.9704e-9}
     junction = {"n": (0.00097636, 2.5279e-11), "p": (0.00086306, 3.1915e-11)}
-    scale = {"p": 1e-12, "u": 1e-6, "n": 1e-9, "": 1.0}
+    number = balance.spice_number
 
-    def number(text):
-        match = re.fullmatch(r"([-+\d.eE]+)([pun]?)", text)
-        return float(match[1]) * scale[match[2]]
-
-    total = {}
+    total, wires, transistors = {}, 0, 0
     for line in netlist.read_text().splitlines():
         words = line.split()
         if words and words[0].startswith("Cw"):
+            wires += 1
             for net in words[1:3]:
                 total[net] = total.get(net, 0.0) + float(words[3])
         elif words and words[0].startswith("X") and len(words) > 6 and words[5].endswith(("nmos", "pmos")):
@@ -216,6 +213,9 @@ def node_capacitance(netlist):
             total[gate] = total.get(gate, 0.0) + number(values["w"]) * number(values["l"]) * oxide[kind]
             total[drain] = total.get(drain, 0.0) + number(values["ad"]) * area + number(values["pd"]) * edge
             total[source] = total.get(source, 0.0) + number(values["as"]) * area + number(values["ps"]) * edge
+            transistors += 1
+    if not wires or not transistors:
+        raise ValueError(f"{netlist}: {wires} wiring capacitors and {transistors} transistors read")
     return total
 
 
@@ -225,6 +225,13 @@ def test_node_capacitance_of_a_small_netlist(tmp_path):
     total = node_capacitance(netlist)
     assert total["g"] == pytest.approx(0.13e-12 * 3.9 * 8.854e-12 / 2.2404e-9 + 1e-16)
     assert total["d"] == pytest.approx(1e-12 * 0.00097636 + 2e-6 * 2.5279e-11 + 1e-16)
+
+
+def test_node_capacitance_refuses_a_netlist_it_cannot_read(tmp_path):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text("C0 g d 1e-16\nM0 d g s b sg13_lv_nmos w=1u l=0.13u\n")
+    with pytest.raises(ValueError):
+        node_capacitance(netlist)
 
 
 def test_cycle_charge_against_the_switched_capacitance():
@@ -262,10 +269,11 @@ def interpolate(axis, values, point):
 
 
 def liberty_delay(pin, related, load):
-    block = [timing for timing in liberty.read(TYPICAL).one("cell", "ectel_buf_1").one("pin", pin).find("timing")
+    library = liberty.read(TYPICAL)
+    block = [timing for timing in library.one("cell", "ectel_buf_1").one("pin", pin).find("timing")
              if timing.attrs.get("related_pin") == related and timing.find("cell_rise")]
     assert len(block) == 1
-    template = liberty.read(TYPICAL).one("lu_table_template", "delay_template")
+    template = library.one("lu_table_template", "delay_template")
     slews = [value * 1e-9 for value in template.numbers("index_1")[0]]
     loads = [value * 1e-12 for value in template.numbers("index_2")[0]]
     rows = block[0].one("cell_rise").numbers("values")
