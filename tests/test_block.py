@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -45,9 +46,13 @@ def move(name, dx, dy):
 # rails
 
 def test_rails_of_the_routed_block(tmp_path):
-    code, out = final(tmp_path, "ectel_check_rails $block")
+    body = ("foreach inst [$block getInsts] { puts \"cell [ectel_is_tel $inst]\" }\n"
+            "ectel_check_rails $block")
+    code, out = final(tmp_path, body)
     assert code == 0, out
-    assert "cell rails on followpins of their own nets" in out
+    cells = [line.split()[1] for line in out.splitlines() if line.startswith("cell ")]
+    rails = 3 * cells.count("1") + 2 * cells.count("0")
+    assert f"ectel: {rails} cell rails on followpins of their own nets" in out
 
 
 def test_cell_one_kit_row_up_fails(tmp_path):
@@ -90,12 +95,208 @@ def test_block_without_followpins_fails(tmp_path):
     refused(final(tmp_path, body), "no Metal1 followpins")
 
 
+def rails_per_master(out):
+    counts = {}
+    for line in out.splitlines():
+        if line.startswith("cell "):
+            _, master, rails = line.split()
+            counts.setdefault(master, set()).add(int(rails))
+    return counts
+
+
+def test_every_cell_shows_all_its_rails(tmp_path):
+    body = r"""
+set followpins [ectel_followpins $block Metal1]
+set band [ectel_band_height $followpins]
+set row [ectel_kit_row_height $block]
+puts "band $band row $row"
+foreach inst [$block getInsts] {
+  set rails 0
+  foreach mterm [[$inst getMaster] getMTerms] {
+    if {[ectel_is_supply $mterm]} {
+      incr rails [llength [lindex [ectel_pin_rails $inst $mterm Metal1 $row $band] 1]]
+    }
+  }
+  puts "cell [[$inst getMaster] getName] $rails"
+}
+"""
+    code, out = final(tmp_path, body)
+    assert code == 0, out
+    assert "band 440 row 3780" in out
+    counts = rails_per_master(out)
+    for master, rails in sorted(counts.items()):
+        print(master, sorted(rails))
+    assert {"ectel_buf_1", "ectel_tapiso_1", "sg13g2_buf_1", "sg13g2_fill_1"} <= set(counts)
+    for master, rails in counts.items():
+        assert rails == ({3} if master.startswith("ectel_") else {2}), master
+
+
+# the followpin of net at y is left only outside the spans of x
+def cut_followpin(net, y, spans):
+    cuts = " ".join(f"{{{x0} {x1}}}" for x0, x1 in spans)
+    return f"""
+foreach swire [[$block findNet {net}] getSWires] {{
+  foreach wire [$swire getWires] {{
+    if {{[$wire isVia] || [$wire getWireShapeType] ne "FOLLOWPIN" || [$wire yMin] > {y} || [$wire yMax] < {y}}} {{
+      continue
+    }}
+    set layer [$wire getTechLayer]
+    lassign [list [$wire xMin] [$wire yMin] [$wire xMax] [$wire yMax]] x0 y0 x1 y1
+    odb::dbSBox_destroy $wire
+    foreach cut {{{cuts}}} {{
+      odb::dbSBox_create $swire $layer $x0 $y0 [lindex $cut 0] $y1 FOLLOWPIN
+      set x0 [lindex $cut 1]
+    }}
+    odb::dbSBox_create $swire $layer $x0 $y0 $x1 $y1 FOLLOWPIN
+  }}
+}}
+"""
+
+
+def test_vss_followpin_cut_under_two_buffers_fails(tmp_path):
+    # chain2 and chain3 abut in the row at 22680, their VSS rail at 26460 (DR-34)
+    body = cut_followpin("VSS", 26460, [(72960, 87360)]) + "ectel_check_rails $block"
+    out = refused(final(tmp_path, body), "chain2/VSS at 72960 26240 80160 26680 lies on no VSS followpin")
+    assert "chain3/VSS at 80160 26240 87360 26680 lies on no VSS followpin" in out
+    assert "ectel: 2 rail faults" in out
+
+
+def test_vss_followpin_cut_under_part_of_a_buffer_fails(tmp_path):
+    # chain2 spans 72960 to 80160; its rail still overlaps the followpin on both sides
+    body = cut_followpin("VSS", 26460, [(74000, 76000)]) + "ectel_check_rails $block"
+    out = refused(final(tmp_path, body), "chain2/VSS at 72960 26240 80160 26680 has no VSS followpin from 74000")
+    assert "ectel: 1 rail faults" in out
+
+
+# chain1 placed again on a copy of ectel_buf_1 in the case's database, less the
+# boxes of skip (pin, x0, y0) and with the Metal1 boxes of added (pin, x0, y0, x1, y1)
+def copied_master(skip, added=()):
+    skipped = " ".join(f"{pin}/{x0}/{y0}" for pin, x0, y0 in skip)
+    extra = "".join(f"odb::dbBox_create [lindex [[$copy findMTerm {pin}] getMPins] 0] "
+                    f"[[[ord::get_db] getTech] findLayer Metal1] {x0} {y0} {x1} {y1}\n"
+                    for pin, x0, y0, x1, y1 in added)
+    return f"""
+set source [[ord::get_db] findMaster ectel_buf_1]
+set copy [odb::dbMaster_create [$source getLib] ectel_buf_1_copy]
+$copy setWidth [$source getWidth]
+$copy setHeight [$source getHeight]
+$copy setType [$source getType]
+$copy setSite [$source getSite]
+foreach mterm [$source getMTerms] {{
+  set term [odb::dbMTerm_create $copy [$mterm getName] [$mterm getIoType] [$mterm getSigType]]
+  foreach mpin [$mterm getMPins] {{
+    set pin [odb::dbMPin_create $term]
+    foreach box [$mpin getGeometry] {{
+      if {{[lsearch {{{skipped}}} "[$mterm getName]/[$box xMin]/[$box yMin]"] >= 0}} {{
+        continue
+      }}
+      odb::dbBox_create $pin [$box getTechLayer] [$box xMin] [$box yMin] [$box xMax] [$box yMax]
+    }}
+  }}
+}}
+{extra}$copy setFrozen
+foreach net [$block getNets] {{ $net setDoNotTouch 0 }}
+set old [$block findInst chain1]
+set inst [odb::dbInst_create $block $copy copy1]
+$inst setOrient [$old getOrient]
+$inst setLocation {{*}}[$old getLocation]
+$inst setPlacementStatus PLACED
+foreach name {{VDD VSS}} {{
+  [$inst findITerm $name] connect [[$old findITerm $name] getNet]
+}}
+odb::dbInst_destroy $old
+"""
+
+
+def test_copied_master_keeps_its_rails(tmp_path):
+    code, out = final(tmp_path, copied_master([]) + "ectel_check_rails $block")
+    assert code == 0, out
+
+
+@pytest.mark.parametrize("x0", [0, 3890])
+def test_buffer_without_one_vss_rail_box_fails(tmp_path, x0):
+    body = copied_master([("VSS", x0, 3560)]) + "ectel_check_rails $block"
+    out = refused(final(tmp_path, body), "copy1 (ectel_buf_1_copy) shows 2 rails, fewer than 3")
+    assert "ectel: 1 rail faults" in out
+
+
+@pytest.mark.parametrize("gap", [0, 1])
+def test_vss_rail_joined_only_without_a_gap(tmp_path, gap):
+    body = (copied_master([("VSS", 3890, 3560)], [("VSS", 3890 + gap, 3560, 7200, 4000)])
+            + "ectel_check_rails $block")
+    if gap:
+        refused(final(tmp_path, body), "copy1 (ectel_buf_1_copy) shows 2 rails, fewer than 3")
+    else:
+        code, out = final(tmp_path, body)
+        assert code == 0, out
+
+
+def test_box_touching_the_band_is_no_rail(tmp_path):
+    # the strap below the VSS rail ends on the band's lower edge at 3560
+    body = (copied_master([("VSS", 0, 3560)], [("VSS", 0, 3100, 3730, 3560)])
+            + "ectel_check_rails $block")
+    refused(final(tmp_path, body), "copy1 (ectel_buf_1_copy) shows 2 rails, fewer than 3")
+
+
+def test_supply_pin_without_metal1_fails(tmp_path):
+    boxes = [("VSS", 2200, 2660), ("VSS", 3730, 2660), ("VSS", 0, 3560), ("VSS", 3890, 3560),
+             ("VSS", 2200, 4000)]
+    out = refused(final(tmp_path, copied_master(boxes) + "ectel_check_rails $block"),
+                  "copy1/VSS has no Metal1 box")
+    assert "copy1 (ectel_buf_1_copy) shows 2 rails, fewer than 3" in out
+
+
+def test_kit_cell_without_a_rail_fails(tmp_path):
+    # one kit row of height for every cell leaves a kit cell with a single band
+    body = ("foreach row [$block getRows] {\n"
+            "  if {[[$row getSite] getName] ne \"ectel_2row\"} { odb::dbRow_destroy $row }\n"
+            "}\n"
+            "ectel_check_rails $block")
+    out = refused(final(tmp_path, body), "(sg13g2_fill_1) shows 1 rails, fewer than 2")
+    assert "(ectel_buf_1) shows 2 rails, fewer than 3" in out
+
+
+def test_rows_in_either_order_give_the_kit_row(tmp_path):
+    body = r"""
+puts "before [[[lindex [$block getRows] 0] getSite] getName]"
+set rows {}
+foreach row [$block getRows] {
+  lappend rows [list [$row getName] [$row getSite] {*}[$row getOrigin] [$row getOrient] [$row getSiteCount] [$row getSpacing]]
+  odb::dbRow_destroy $row
+}
+# odb reuses the freed ids last first, so rows made again in their old order
+# come back in reverse
+foreach row $rows {
+  lassign $row name site x y orient count spacing
+  odb::dbRow_create $block $name $site $x $y $orient HORIZONTAL $count $spacing
+}
+puts "after [[[lindex [$block getRows] 0] getSite] getName]"
+ectel_check_rails $block
+"""
+    code, out = final(tmp_path, body)
+    assert code == 0, out
+    first = dict(line.split() for line in out.splitlines() if line.startswith(("before ", "after ")))
+    assert first["before"] != first["after"]
+
+
+def test_followpins_of_unequal_heights_fail(tmp_path):
+    body = ("set swire [lindex [[$block findNet VDD] getSWires] 0]\n"
+            "odb::dbSBox_create $swire [[[ord::get_db] getTech] findLayer Metal1] 2700 90000 131700 90400 FOLLOWPIN\n"
+            "ectel_check_rails $block")
+    refused(final(tmp_path, body), "followpins of unequal heights 400 440")
+
+
+def test_block_without_rows_fails(tmp_path):
+    body = "foreach row [$block getRows] { odb::dbRow_destroy $row }\nectel_check_rails $block"
+    refused(final(tmp_path, body), "no rows in the block")
+
+
 # drivers of TEL nets
 
 def test_tel_nets_of_the_routed_block(tmp_path):
     code, out = final(tmp_path, "ectel_check_drivers $block")
     assert code == 0, out
-    assert "22 TEL nets driven only by TEL cells and block pins" in out
+    assert "no kit pin on 20 TEL rails or 1 bias nets, no kit output on 1 clock nets" in out
 
 
 def test_tel_nets_are_dont_touch(tmp_path):
@@ -124,7 +325,111 @@ def test_kit_buffer_on_a_rail_fails(tmp_path):
             "[$buffer findITerm A] connect $rail\n"
             "[$buffer findITerm X] connect $moved\n"
             "ectel_check_drivers $block")
-    refused(final(tmp_path, body), "planted (sg13g2_buf_1) drives TEL net planted_net")
+    out = refused(final(tmp_path, body), "planted/A (sg13g2_buf_1) is on TEL rail c0")
+    assert "planted/X (sg13g2_buf_1) is on TEL rail planted_net" in out
+
+
+def test_kit_input_alone_on_a_rail_fails(tmp_path):
+    body = (kit_buffer("planted")
+            + "set rail [$block findNet c0]\n"
+            "$rail setDoNotTouch 0\n"
+            "[$buffer findITerm A] connect $rail\n"
+            "ectel_check_drivers $block")
+    out = refused(final(tmp_path, body), "planted/A (sg13g2_buf_1) is on TEL rail c0")
+    assert "ectel: 1 TEL net faults" in out
+
+
+def test_output_side_port_buffer_fails(tmp_path):
+    # as buffer_ports without dont_touch: Y0 keeps chain3/Y and the buffer's
+    # input, and a new net carries the buffer's output to the block pin (DR-33)
+    body = (kit_buffer("planted")
+            + "set rail [$block findNet Y0]\n"
+            "$rail setDoNotTouch 0\n"
+            "set port [odb::dbNet_create $block planted_port]\n"
+            "[$block findBTerm Y0] disconnect\n"
+            "[$block findBTerm Y0] connect $port\n"
+            "[$buffer findITerm A] connect $rail\n"
+            "[$buffer findITerm X] connect $port\n"
+            "ectel_check_drivers $block")
+    out = refused(openroad(tmp_path, RESULTS / "3_3_place_gp.odb", body),
+                  "planted/A (sg13g2_buf_1) is on TEL rail Y0")
+    assert "ectel: 1 TEL net faults" in out
+
+
+def test_kit_input_on_ck_passes(tmp_path):
+    # the clock pins of kit registers may share CK with TEL cells (DR-39)
+    body = (kit_buffer("planted")
+            + "set clock [$block findNet CK]\n"
+            "$clock setDoNotTouch 0\n"
+            "[$buffer findITerm A] connect $clock\n"
+            "ectel_check_drivers $block")
+    code, out = final(tmp_path, body)
+    assert code == 0, out
+
+
+def test_kit_output_on_ck_fails(tmp_path):
+    body = (kit_buffer("planted")
+            + "set clock [$block findNet CK]\n"
+            "$clock setDoNotTouch 0\n"
+            "set leaf [odb::dbNet_create $block planted_leaf]\n"
+            "[[$block findInst chain0] findITerm CK] disconnect\n"
+            "[[$block findInst chain0] findITerm CK] connect $leaf\n"
+            "[$buffer findITerm A] connect $clock\n"
+            "[$buffer findITerm X] connect $leaf\n"
+            "ectel_check_drivers $block")
+    out = refused(final(tmp_path, body), "planted/X (sg13g2_buf_1) drives TEL clock planted_leaf")
+    assert "ectel: 1 TEL net faults" in out
+
+
+# a made-up TEL master in the case's database with the signal pins given as
+# (name, direction), and one cell probe of it
+def probe_cell(master, pins):
+    terms = "".join(f"odb::dbMTerm_create $probe {name} {direction} SIGNAL\n" for name, direction in pins)
+    return ("set source [[ord::get_db] findMaster ectel_buf_1]\n"
+            f"set probe [odb::dbMaster_create [$source getLib] {master}]\n"
+            "$probe setWidth [$source getWidth]\n"
+            "$probe setHeight [$source getHeight]\n"
+            "$probe setType [$source getType]\n"
+            + terms
+            + "$probe setFrozen\n"
+            "set cell [odb::dbInst_create $block $probe probe]\n")
+
+
+@pytest.mark.parametrize("bias", ["VTRIM", "VBAL"])
+def test_kit_cell_on_a_bias_net_fails(tmp_path, bias):
+    body = (probe_cell("ectel_probe_1", [(bias, "INPUT")])
+            + kit_buffer("planted")
+            + f"set net [odb::dbNet_create $block {bias}]\n"
+            f"[$cell findITerm {bias}] connect $net\n"
+            "[$buffer findITerm A] connect $net\n"
+            "ectel_check_drivers $block")
+    out = refused(final(tmp_path, body), f"{bias} reaches planted/A")
+    assert "ectel: 1 TEL net faults" in out
+
+
+@pytest.mark.parametrize("bias", ["VTRIM", "VBAL"])
+def test_bias_pin_on_another_net_fails(tmp_path, bias):
+    body = (probe_cell("ectel_probe_1", [(bias, "INPUT")])
+            + f"[$cell findITerm {bias}] connect [odb::dbNet_create $block planted_{bias}]\n"
+            "ectel_check_drivers $block")
+    out = refused(final(tmp_path, body), f"probe/{bias} is not on net {bias}")
+    assert "ectel: 1 TEL net faults" in out
+
+
+def test_encoder_plaintext_pin_is_not_judged(tmp_path):
+    body = (probe_cell("ectel_enc_1", [("D", "INPUT"), ("Y", "OUTPUT")])
+            + kit_buffer("planted")
+            + "set plain [odb::dbNet_create $block planted_plain]\n"
+            "[$cell findITerm D] connect $plain\n"
+            "[$buffer findITerm X] connect $plain\n"
+            "ectel_check_drivers $block\n"
+            "set rail [odb::dbNet_create $block planted_rail]\n"
+            "[$cell findITerm Y] connect $rail\n"
+            "[$buffer findITerm A] connect $rail\n"
+            "ectel_check_drivers $block")
+    out = refused(final(tmp_path, body), "planted/A (sg13g2_buf_1) is on TEL rail planted_rail")
+    assert "no kit pin on 20 TEL rails" in out
+    assert "ectel: 1 TEL net faults" in out
 
 
 def test_kit_cell_on_vpw_fails(tmp_path):
@@ -278,7 +583,11 @@ def test_port_buffers_without_dont_touch_fail(tmp_path):
     assert code == 1
     # the buffer on the VPW pin leaves every pocket on the buffer's output net
     assert "ectel_tap_0/VPW is not on net VPW" in out
-    assert "drives TEL net" in out
+    # every TEL output pin reaches its port through a kit buffer, Q through one not judged
+    outputs = re.findall(r"(output\d+)/A \(sg13g2_buf_1\) is on TEL rail", out)
+    assert len(set(outputs)) == 8, out
+    assert "output9" not in out
+    assert re.search(r"input\d+/X \(sg13g2_buf_1\) drives TEL clock", out)
 
 
 def test_rows_on_the_core_edge_pass_the_placer_but_not_the_rails(tmp_path):
