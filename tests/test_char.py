@@ -1,4 +1,6 @@
 import math
+import re
+import subprocess
 import sys
 from pathlib import Path
 
@@ -27,7 +29,7 @@ def buffer():
 # wrdata files
 def test_wrdata_reads():
     wave = spice.read_wrdata(CASES / "char_wave.txt", ["v(a)", "v(b)"], 3e-10)
-    assert wave["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10])
+    assert wave["time"] == pytest.approx([0, 1e-10, 2e-10, 3e-10], abs=0)
     assert wave["v(a)"] == pytest.approx([0, 0.3, 0.9, 1.2])
     assert wave["v(b)"][1] == pytest.approx(0.9)
 
@@ -66,10 +68,10 @@ def ramp(rising):
 def test_edge_of_a_ramp(rising):
     time, wave = ramp(rising)
     mid, slew = edge(time, wave, VDD, 0.5e-9, 2e-9, rising)
-    assert mid == pytest.approx(1.05e-9)
-    assert slew == pytest.approx(60e-12)
+    assert mid == pytest.approx(1.05e-9, abs=0)
+    assert slew == pytest.approx(60e-12, abs=0)
     assert crossing(time, wave, 0.2 * VDD, 0, 3e-9, rising) == pytest.approx(
-        1.02e-9 if rising else 1.08e-9)
+        1.02e-9 if rising else 1.08e-9, abs=0)
 
 
 @pytest.mark.parametrize("rising", [True, False])
@@ -94,7 +96,7 @@ def test_flat_wave_never_crosses():
 
 def test_integral_of_a_constant():
     time = [0.0, 1e-9, 2.5e-9, 4e-9]
-    assert integral(time, [2.0] * 4, 0.5e-9, 3e-9) == pytest.approx(5e-9)
+    assert integral(time, [2.0] * 4, 0.5e-9, 3e-9) == pytest.approx(5e-9, abs=0)
 
 
 def test_integral_of_a_triangle():
@@ -189,6 +191,94 @@ def test_rewrite_replaces_an_old_block():
     assert "    (A => Y) = (0.0612, 0.0587);\n  endspecify\nendmodule" in once
     assert specify.rewrite(once, "char_probe", block) == once
     assert once.endswith(text[text.index("module char_other"):])
+
+
+def clock_falls(**values):
+    text = (CASES / "char_clock_falls.lib").read_text()
+    for pin, value in values.items():
+        text = text.replace(f"@{pin}@", value)
+    return text
+
+
+# two arcs of one cell and two cells, each in both orders
+@pytest.mark.parametrize("values, limit, arc", [
+    ({"Y": "0.12", "Y_N": "0.11", "Z": "0.05"}, 0.22, ("ectel_buf_1", "Y")),
+    ({"Y": "0.11", "Y_N": "0.12", "Z": "0.05"}, 0.22, ("ectel_buf_1", "Y_N")),
+    ({"Y": "0.1", "Y_N": "0.1", "Z": "0.1305"}, 0.231, ("char_other", "Z")),
+    ({"Y": "0.1305", "Y_N": "0.1", "Z": "0.1"}, 0.231, ("ectel_buf_1", "Y")),
+])
+def test_overlap_limit_takes_the_slowest_clock_fall(values, limit, arc):
+    found, (fall, cell, pin) = specify.overlap_limit(liberty.parse(clock_falls(**values)))
+    assert found == pytest.approx(limit, abs=1e-9)
+    assert (cell, pin) == arc
+
+
+# rounded up to the simulator's 1 ps
+@pytest.mark.parametrize("fall, limit", [("0.1", 0.2), ("0.1001", 0.201)])
+def test_overlap_limit_rounds_up_to_a_picosecond(fall, limit):
+    lib = liberty.parse(clock_falls(Y=fall, Y_N="0.05", Z="0.05"))
+    assert specify.overlap_limit(lib)[0] == pytest.approx(limit, abs=1e-9)
+
+
+def test_overlap_limit_without_a_clock_fall_raises():
+    text = clock_falls(Y="0.1", Y_N="0.1", Z="0.1").replace("cell_fall", "cell_rise")
+    with pytest.raises(LibertyError, match="no CK to output fall"):
+        specify.overlap_limit(liberty.parse(text))
+
+
+@pytest.mark.parametrize("value", ["0.1x", "nan", "0", "-0.1"])
+def test_overlap_limit_from_a_garbled_fall_raises(value):
+    lib = liberty.parse(clock_falls(Y=value, Y_N="0.1", Z="0.1"))
+    with pytest.raises(LibertyError):
+        specify.overlap_limit(lib)
+
+
+def test_overlap_limit_from_the_committed_slow_liberty():
+    # slew index 1 (50 ps), load index 1 (2 fF, nearest to A's 3.37 fF), CK to Y
+    # cell_fall 0.103128 ns, + 0.05 skew + 0.05 margin = 0.203128, up to 0.204
+    lib = liberty.read(ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
+    assert specify.point(lib) == (1, 1)
+    limit, (fall, cell, pin) = specify.overlap_limit(lib)
+    assert (fall, cell, pin) == (0.103128, "ectel_buf_1", "Y")
+    assert limit == pytest.approx(0.204, abs=1e-9)
+
+
+def run_specify(tmp_path, model, slow):
+    out = tmp_path / "out" / model.name
+    result = subprocess.run([sys.executable, str(ROOT / "char" / "specify.py"), str(model),
+                             "--lib", str(ROOT / "lib" / "ectel_typ_1p20V_25C.lib"),
+                             "--slow", str(slow), "-o", str(out)],
+                            capture_output=True, text=True)
+    return result, out
+
+
+def test_command_writes_the_limit_of_the_slow_liberty(tmp_path):
+    model = tmp_path / "ectel_buf_1.v"
+    text = (ROOT / "verilog" / "ectel_buf_1.v").read_text()
+    assert text.count("parameter overlap_limit = ") == 1
+    model.write_text(re.sub(r"overlap_limit = [0-9.]+;", "overlap_limit = 9.999;", text))
+    result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
+    assert result.returncode == 0, result.stderr
+    assert "  parameter overlap_limit = 0.204;\n" in out.read_text()
+
+
+def test_command_fails_on_a_missing_slow_liberty(tmp_path):
+    result, out = run_specify(tmp_path, ROOT / "verilog" / "ectel_buf_1.v", tmp_path / "nokit_slow.lib")
+    assert result.returncode != 0 and "not found" in result.stderr
+    assert not out.exists()
+
+
+def test_model_without_the_limit_parameter_raises():
+    text = (CASES / "char_probe.v").read_text()
+    with pytest.raises(ValueError, match="0 overlap_limit parameters"):
+        specify.set_limit(text, "char_probe", 0.2)
+
+
+def test_cell_without_arcs_is_copied(tmp_path):
+    model = ROOT / "verilog" / "ectel_tapiso_1.v"
+    result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
+    assert result.returncode == 0, result.stderr
+    assert out.read_text() == model.read_text()
 
 
 # Liberty reader and writer

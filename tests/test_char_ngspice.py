@@ -27,7 +27,7 @@ def log(tmp_path):
 def test_good_deck_runs_and_reads(tmp_path):
     run(tmp_path, "rc")
     wave = spice.read_wrdata(tmp_path / "run" / "result.txt", ["v(a)", "v(b)"], 3e-9)
-    assert wave["time"][-1] == pytest.approx(3e-9)
+    assert wave["time"][-1] == pytest.approx(3e-9, abs=0)
     assert wave["v(a)"][-1] == pytest.approx(1.2)
     assert wave["v(b)"][-1] == pytest.approx(1.2, abs=1e-3)
 

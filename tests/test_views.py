@@ -88,19 +88,8 @@ def test_buffer_has_six_of_each():
 
 def test_verilog_model(tmp_path):
     binary = tmp_path / "tb.vvp"
-    subprocess.run(["iverilog", "-o", str(binary), str(ROOT / "verilog" / "ectel_buf_1.v"),
+    subprocess.run(["iverilog", "-gspecify", "-o", str(binary), str(ROOT / "verilog" / "ectel_buf_1.v"),
                     str(CASES / "tb_ectel_buf_1.v")], check=True)
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, check=True)
     assert re.search(r"^0 errors$", result.stdout, re.M), result.stdout
 
-
-@pytest.mark.parametrize("cell", ["ectel_buf_1"])
-def test_specify_block_follows_the_typical_liberty(tmp_path, cell):
-    copy = tmp_path / "verilog"
-    copy.mkdir()
-    (copy / f"{cell}.v").write_text((ROOT / "verilog" / f"{cell}.v").read_text())
-    subprocess.run([sys.executable, str(ROOT / "char/specify.py"), "--lib",
-                    str(ROOT / "lib/ectel_typ_1p20V_25C.lib"), "--verilog", str(copy)],
-                   check=True, capture_output=True, cwd=ROOT)
-    written = (copy / f"{cell}.v").read_text().replace(str(ROOT) + "/", "")
-    assert written == (ROOT / "verilog" / f"{cell}.v").read_text()

@@ -4,13 +4,26 @@ module ectel_buf_1 (Y, Y_N, A, A_N, CK, VPW);
   output Y, Y_N;
   input A, A_N, CK, VPW;
 
-  // a data rail still high while CK is low fights the precharge
-  wire overlap = !CK & (A | A_N);
+  // ns, written by char/specify.py from the slow Liberty
+  parameter overlap_limit = 0.204;
 
-  assign Y = overlap ? 1'bx : CK & A;
-  assign Y_N = overlap ? 1'bx : CK & A_N;
+  // a data rail high overlap_limit after CK fell outlasts any driver's
+  // precharge and fights this one, so both rails are X until CK rises
+  wire past_limit;
+  reg overlap = 1'b0;
 
-  // specify block written by char/specify.py from lib/ectel_typ_1p20V_25C.lib
+  assign #(overlap_limit, 0) past_limit = !CK;
+
+  always @(past_limit or A or A_N)
+    if (past_limit !== 1'b1)
+      overlap = 1'b0;
+    else if (A !== 1'b0 || A_N !== 1'b0)
+      overlap = 1'b1;
+
+  assign Y = overlap & !CK ? 1'bx : CK & A;
+  assign Y_N = overlap & !CK ? 1'bx : CK & A_N;
+
+  // specify block written by char/specify.py from ectel_typ_1p20V_25C.lib
   specify
     (A => Y) = 0.0779;
     (A_N => Y_N) = 0.0778;
