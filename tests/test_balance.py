@@ -11,6 +11,7 @@ sys.path.insert(0, str(ROOT / "char"))
 
 import balance
 import liberty
+import spice
 
 RUNS = ROOT / "build/signoff/ectel/spec/balance_buf_1"
 EXTRACTED = ROOT / "build/extracted/ectel_buf_1.spice"
@@ -77,7 +78,8 @@ def test_spread_just_past_its_limit():
 
 
 def test_mismatch_factor_just_short_of_its_stretch():
-    # 1 + 9.6 / 3.2 is 4 exactly, so a false-rail load 0.01 % above 3.2 fF lands under it
+    # with C_add at three times the smaller load, a false rail 0.01 % above the true rail
+    # puts mf_tot just over 4, and the same ratio the other way round just under it
     found = clean_measures(q_load_t=3.2e-15 * 1.2, q_load_f=3.2e-15 * 1.2 * 1.0001)
     mf = balance.figures(found, VDD, 9.6e-15)["mf_tot"]
     assert mf == pytest.approx(1.0001 + 3.0)
@@ -172,7 +174,7 @@ def test_post_fails_on_a_load_that_never_rose(tmp_path):
 
 
 def test_spice_numbers():
-    assert balance.spice_number("9.6f") == pytest.approx(9.6e-15)
+    assert balance.spice_number("9.6f") == pytest.approx(9.6e-15, abs=0)
     assert balance.spice_number("0") == 0
     assert balance.spice_number("1.08") == pytest.approx(1.08)
     with pytest.raises(balance.BalanceError):
@@ -182,10 +184,9 @@ def test_spice_numbers():
 # figures of the signoff run against the extracted capacitances and the Liberty
 
 def bench_run(point):
-    folder = RUNS / point
-    run_log, post_log = folder / "run.log", folder / "post.log"
-    if not run_log.is_file() or not post_log.is_file():
-        raise FileNotFoundError(f"{folder}: no run of balance_buf_1 there; run make signoff first")
+    run_log, post_log = RUNS / point / "run.log", RUNS / point / "post.log"
+    if not (run_log.is_file() and post_log.is_file()):
+        raise FileNotFoundError(f"no run of balance_buf_1 at {point} in {RUNS}: run make signoff first")
     return balance.measures(run_log.read_text()), printed(post_log.read_text())
 
 
@@ -223,8 +224,8 @@ def test_node_capacitance_of_a_small_netlist(tmp_path):
     netlist = tmp_path / "one.spice"
     netlist.write_text("X0 d g s b sg13_lv_nmos ad=1p pd=2u as=0p ps=0u w=1u l=0.13u\nCw0 g d 1e-16\n")
     total = node_capacitance(netlist)
-    assert total["g"] == pytest.approx(0.13e-12 * 3.9 * 8.854e-12 / 2.2404e-9 + 1e-16)
-    assert total["d"] == pytest.approx(1e-12 * 0.00097636 + 2e-6 * 2.5279e-11 + 1e-16)
+    assert total["g"] == pytest.approx(0.13e-12 * 3.9 * 8.854e-12 / 2.2404e-9 + 1e-16, abs=0)
+    assert total["d"] == pytest.approx(1e-12 * 0.00097636 + 2e-6 * 2.5279e-11 + 1e-16, abs=0)
 
 
 def test_node_capacitance_refuses_a_netlist_it_cannot_read(tmp_path):
@@ -287,11 +288,73 @@ def test_added_load_slows_only_the_false_rail_as_the_liberty_says():
     load = bare_figures["c_false_ff"] * 1e-15
     expected = liberty_delay("Y_N", "A_N", load + 9.6e-15) - liberty_delay("Y_N", "A_N", load)
     slower = loaded["d_first_0"] - bare["d_first_0"]
-    assert slower == pytest.approx(expected, rel=0.15), f"bench {slower * 1e12:.1f} ps, Liberty {expected * 1e12:.1f} ps"
-    assert loaded["d_first_1"] == pytest.approx(bare["d_first_1"], rel=0.01)
+    assert slower == pytest.approx(expected, rel=0.15, abs=0), f"bench {slower * 1e12:.1f} ps, Liberty {expected * 1e12:.1f} ps"
+    assert loaded["d_first_1"] == pytest.approx(bare["d_first_1"], rel=0.01, abs=0)
 
 
 def test_interpolate_refuses_a_point_off_the_axis():
     with pytest.raises(ValueError):
         interpolate([1, 2], [10, 20], 3)
     assert interpolate([1, 2], [10, 20], 1.5) == 15
+
+
+def first_rail_against_liberty(measured, figures):
+    """Each value's first-rail delay beside the Liberty's evaluation arc at the bench's slew and measured load."""
+    pairs = {}
+    for value, pin, related, load in ((1, "Y", "A", "c_true_ff"), (0, "Y_N", "A_N", "c_false_ff")):
+        bench = balance.need(measured, f"d_first_{value}")
+        if load not in figures:
+            raise balance.BalanceError(f"{load} is missing from the post log")
+        pairs[value] = (bench, liberty_delay(pin, related, figures[load] * 1e-15))
+    return pairs
+
+
+def test_first_rail_delay_against_the_liberty():
+    measured, figures = bench_run("tt_cadd_0")
+    for value, (bench, table) in first_rail_against_liberty(measured, figures).items():
+        assert bench == pytest.approx(table, rel=0.15, abs=0), \
+            f"value {value}: bench {bench * 1e12:.1f} ps, Liberty {table * 1e12:.1f} ps"
+
+
+def bench_triggered_on_ck(tmp_path):
+    """The balance bench with both delays taken from CK in place of the rail's own input."""
+    lines = (ROOT / "benches/balance_buf_1.sp").read_text().splitlines()
+    text = "\n".join([spice.header("tt", "balance_buf_1 with its delays triggered on CK"),
+                      f'.include "{EXTRACTED}"', *lines[1:], ""])
+    for rail in ("a", "a_n"):
+        text = text.replace(f"trig v({rail}) val", "trig v(ck) val")
+    assert text.count("trig v(ck) val") == 2
+    log = spice.run(tmp_path / "triggered_on_ck", text)
+    measured = balance.measures(log)
+    return measured, balance.figures(measured, VDD, 0.0)
+
+
+def test_first_rail_delay_refuses_a_bench_triggered_on_ck(tmp_path):
+    measured, figures = bench_triggered_on_ck(tmp_path)
+    for value, (bench, table) in first_rail_against_liberty(measured, figures).items():
+        assert bench != pytest.approx(table, rel=0.15, abs=0), f"value {value}"
+
+
+def test_first_rail_delay_refuses_a_doubled_liberty():
+    measured, figures = bench_run("tt_cadd_0")
+    for value, (bench, table) in first_rail_against_liberty(measured, figures).items():
+        assert bench != pytest.approx(2 * table, rel=0.15, abs=0), f"value {value}"
+
+
+@pytest.mark.parametrize("name", ["d_first_1", "d_first_0"])
+def test_first_rail_delay_fails_without_its_measure(name):
+    measured, figures = clean_measures(), {"c_true_ff": 3.48, "c_false_ff": 3.48}
+    del measured[name]
+    with pytest.raises(balance.BalanceError, match=name):
+        first_rail_against_liberty(measured, figures)
+
+
+def test_first_rail_delay_fails_without_the_measured_load():
+    with pytest.raises(balance.BalanceError, match="c_false_ff"):
+        first_rail_against_liberty(clean_measures(), {"c_true_ff": 3.48})
+
+
+def test_first_rail_delay_fails_without_the_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys.modules[__name__], "RUNS", tmp_path / "run")
+    with pytest.raises(FileNotFoundError, match="balance_buf_1"):
+        bench_run("tt_cadd_0")

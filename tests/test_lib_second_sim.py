@@ -1,3 +1,4 @@
+import math
 import re
 import sys
 from pathlib import Path
@@ -7,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "char"))
 
+import interpolation
 import liberty
 import spice
 import tel
@@ -14,6 +16,8 @@ import tel
 CASES = ROOT / "tests/cases"
 EXTRACTED = ROOT / "build/extracted"
 TYPICAL = ROOT / "lib/ectel_typ_1p20V_25C.lib"
+SLOW = ROOT / "lib/ectel_slow_1p08V_125C.lib"
+LIBRARIES = {"tt": TYPICAL, "ss": SLOW}
 VDD = spice.CORNERS["tt"]["vdd"]
 
 # slew 50 ps, load 2 fF: the specify point
@@ -27,16 +31,16 @@ def netlist(cell):
     return path
 
 
-def grid():
-    template = liberty.read(TYPICAL).one("lu_table_template", "delay_template")
+def grid(library=TYPICAL):
+    template = liberty.read(library).one("lu_table_template", "delay_template")
     return (template.numbers("index_1")[0][SLEW_INDEX] * 1e-9,
             template.numbers("index_2")[0][LOAD_INDEX] * 1e-12)
 
 
-def table(cell, pin, related, group, kind):
+def table(cell, pin, related, group, kind, library=TYPICAL):
     """One entry at the check point of a timing or internal_power table."""
     found = []
-    for block in liberty.read(TYPICAL).one("cell", cell).one("pin", pin).find(group):
+    for block in liberty.read(library).one("cell", cell).one("pin", pin).find(group):
         if block.attrs.get("related_pin") == related and block.find(kind):
             found.append(block.one(kind).numbers("values"))
     assert len(found) == 1, f"{cell} {related} to {pin}: {len(found)} {kind} tables"
@@ -54,9 +58,10 @@ def measures(log, names):
     return values
 
 
-def simulate(tmp_path, case, **fields):
-    text = (CASES / case).read_text().format(header=spice.header("tt", case), vdd=VDD, **fields)
-    return spice.run(tmp_path / case.removesuffix(".sp"), text)
+def simulate(tmp_path, case, corner="tt", **fields):
+    text = (CASES / case).read_text().format(header=spice.header(corner, case),
+                                             vdd=spice.CORNERS[corner]["vdd"], **fields)
+    return spice.run(tmp_path / f"{Path(case).stem}_{corner}", text)
 
 
 def test_ck_rise_arc_against_a_plain_transient(tmp_path):
@@ -65,7 +70,7 @@ def test_ck_rise_arc_against_a_plain_transient(tmp_path):
                    rise_end=f"{1e-9 + slew / 0.6:.6e}", half=VDD / 2, load=load)
     found = measures(log, ["ck_to_y", "y_n_peak"])
     expected = table("ectel_buf_1", "Y", "CK", "timing", "cell_rise") * 1e-9
-    assert found["ck_to_y"] == pytest.approx(expected, rel=0.02)
+    assert found["ck_to_y"] == pytest.approx(expected, rel=0.02, abs=0)
     assert found["y_n_peak"] < 0.1 * VDD
 
 
@@ -107,8 +112,8 @@ def test_cycle_energy_halves_against_internal_power(tmp_path):
                  + table("ectel_buf_1", "Y_N", "CK", "internal_power", "fall_power")) * pj
 
     # leakage is a few 1e-18 J a half cycle here, well inside the tolerance
-    assert energy_high == pytest.approx(evaluation, rel=0.05)
-    assert energy_low == pytest.approx(precharge, rel=0.05)
+    assert energy_high == pytest.approx(evaluation, rel=0.05, abs=0)
+    assert energy_low == pytest.approx(precharge, rel=0.05, abs=0)
 
 
 @pytest.mark.parametrize("cell", ["ectel_buf_1", "ectel_tapiso_1"])
@@ -124,5 +129,260 @@ def test_bias_capacitance_against_small_signal(tmp_path, cell):
     small_signal = float(match.group(1))
     capacitance = float(liberty.read(TYPICAL).one("cell", cell).one("pin", "VPW")
                         .attrs["capacitance"]) * 1e-12
-    assert capacitance == pytest.approx(small_signal, rel=0.1)
+    assert capacitance == pytest.approx(small_signal, rel=0.1, abs=0)
 
+
+
+# tap leakage
+
+def tap_leakage(tmp_path, path, ports=None, case="second_tap_leakage.sp"):
+    """Power from every source at the tap's DC operating point."""
+    ports = ports or [port.lower() for port in tel.subckt_ports(path, "ectel_tapiso_1")]
+    log = simulate(tmp_path, case, netlist=path, ports=" ".join(ports))
+    levels = {"vvdd": VDD, "vvss": 0.0, "vvpw": 0.0}
+    power = 0.0
+    for source, level in levels.items():
+        match = re.search(rf"^\s*{source}#branch\s+(\S+)", log, re.M)
+        if not match:
+            raise AssertionError(f"no current of {source} in the ngspice log")
+        power -= level * float(match.group(1))
+    return power
+
+
+def tap_liberty_leakage():
+    cell = liberty.read(TYPICAL).one("cell", "ectel_tapiso_1")
+    states = [float(group.attrs["value"]) * 1e-12 for group in cell.find("leakage_power")]
+    return float(cell.attrs["cell_leakage_power"]) * 1e-12, states
+
+
+def test_tap_leakage_against_an_operating_point(tmp_path):
+    simulated = tap_leakage(tmp_path, netlist("ectel_tapiso_1"))
+    mean, states = tap_liberty_leakage()
+    for value in [mean, *states]:
+        assert value == pytest.approx(simulated, rel=0.05, abs=0)
+
+
+@pytest.mark.parametrize("fault", ["doubled", "halved", "supply_on_vpw"])
+def test_tap_leakage_refuses_a_planted_fault(tmp_path, fault):
+    mean, _ = tap_liberty_leakage()
+    ports = ["vpw", "vss", "vdd"] if fault == "supply_on_vpw" else None
+    simulated = tap_leakage(tmp_path, netlist("ectel_tapiso_1"), ports)
+    mean *= {"doubled": 2.0, "halved": 0.5}.get(fault, 1.0)
+    assert mean != pytest.approx(simulated, rel=0.05, abs=0)
+
+
+def test_tap_leakage_fails_without_its_netlist(tmp_path):
+    with pytest.raises(spice.SimulationError, match="include"):
+        tap_leakage(tmp_path, tmp_path / "ectel_tapiso_1.spice", ports=["vdd", "vss", "vpw"])
+
+
+def test_tap_leakage_fails_without_the_supply_current(tmp_path):
+    deck = tmp_path / "second_tap_renamed_supply.sp"
+    deck.write_text((CASES / "second_tap_leakage.sp").read_text().replace("vvdd vdd", "vsupply vdd"))
+    with pytest.raises(AssertionError, match="vvdd"):
+        tap_leakage(tmp_path, netlist("ectel_tapiso_1"), case=deck)
+
+
+# CK to Y_N rise
+
+def ck_rise_false(tmp_path, path, rail="a_n"):
+    slew, load = grid()
+    rise_end = f"{1e-9 + slew / 0.6:.6e}"
+    rails = {"a": "0", "a_n": "0", rail: f"pwl(0 0 1n 0 {rise_end} {VDD})"}
+    log = simulate(tmp_path, "second_ck_rise_false.sp", netlist=path, rise_end=rise_end,
+                   half=VDD / 2, load=load, **rails)
+    return measures(log, ["ck_to_y_n", "y_peak"])
+
+
+def test_ck_rise_arc_of_the_false_rail_against_a_plain_transient(tmp_path):
+    found = ck_rise_false(tmp_path, netlist("ectel_buf_1"))
+    expected = table("ectel_buf_1", "Y_N", "CK", "timing", "cell_rise") * 1e-9
+    # the CK fall delay of Y_N lies 6% away, as for Y
+    assert found["ck_to_y_n"] == pytest.approx(expected, rel=0.02, abs=0)
+    assert found["y_peak"] < 0.1 * VDD
+
+
+@pytest.mark.parametrize("fault", ["doubled", "fall_table"])
+def test_ck_rise_arc_of_the_false_rail_refuses_a_planted_fault(tmp_path, fault):
+    found = ck_rise_false(tmp_path, netlist("ectel_buf_1"))
+    if fault == "doubled":
+        expected = 2 * table("ectel_buf_1", "Y_N", "CK", "timing", "cell_rise") * 1e-9
+    else:
+        expected = table("ectel_buf_1", "Y_N", "CK", "timing", "cell_fall") * 1e-9
+    assert found["ck_to_y_n"] != pytest.approx(expected, rel=0.02, abs=0)
+
+
+def test_ck_rise_arc_of_the_false_rail_fails_when_the_true_rail_rises(tmp_path):
+    # Y_N never rises, so ngspice cannot take the measure
+    with pytest.raises(spice.SimulationError, match="ck_to_y_n"):
+        ck_rise_false(tmp_path, netlist("ectel_buf_1"), rail="a")
+
+
+def test_ck_rise_arc_of_the_false_rail_fails_without_its_netlist(tmp_path):
+    with pytest.raises(spice.SimulationError, match="include"):
+        ck_rise_false(tmp_path, tmp_path / "ectel_buf_1.spice")
+
+
+# CK to Y rise energy
+
+def leakage_state(when, library):
+    cell = liberty.read(library).one("cell", "ectel_buf_1")
+    found = [group for group in cell.find("leakage_power") if group.attrs.get("when") == when]
+    assert len(found) == 1, f"{len(found)} leakage_power groups for {when}"
+    return float(found[0].attrs["value"]) * 1e-12
+
+
+def ck_rise_energy(tmp_path, corner, path, rail_rises=True, cut_short=False):
+    """Internal energy of a CK rise with A rising at the same edge, from the supply alone.
+
+    The window and the terms taken off are the characteriser's: the load's CV2 when
+    Y rises and the leakage of the state the edge leaves, over the settling window."""
+    slew, load = grid(LIBRARIES[corner])
+    vdd = spice.CORNERS[corner]["vdd"]
+    start, ramp = 1e-9, slew / 0.6
+    window = 2e-9 + 4 * ramp + load * 50e3
+    rise = f"pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd})"
+    end = start + window
+    stop = end - 0.5e-9 if cut_short else end + 0.1e-9
+    log = simulate(tmp_path, "second_ck_rise_energy.sp", corner, netlist=path, load=load,
+                   start=f"{start:.6e}", rise_end=f"{start + ramp:.6e}",
+                   a=rise if rail_rises else "0", end=f"{end:.6e}", stop=f"{stop:.6e}")
+    found = measures(log, ["q_edge", "y_end"])
+    rose = found["y_end"] > vdd / 2
+    state = "A & !A_N & CK" if rail_rises else "!A & !A_N & CK"
+    leakage = leakage_state(state, LIBRARIES[corner])
+    supply = -vdd * found["q_edge"]
+    return {"energy": supply - rose * load * vdd ** 2 - leakage * window,
+            "supply": supply, "rose": rose}
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_ck_rise_energy_against_the_supply_integral(tmp_path, corner):
+    found = ck_rise_energy(tmp_path, corner, netlist("ectel_buf_1"))
+    expected = table("ectel_buf_1", "Y", "CK", "internal_power", "rise_power",
+                     LIBRARIES[corner]) * 1e-12
+    assert found["rose"]
+    assert found["energy"] == pytest.approx(expected, rel=0.05, abs=0), \
+        f"{corner}: supply {found['energy'] * 1e15:.4f} fJ, Liberty {expected * 1e15:.4f} fJ"
+
+
+@pytest.mark.parametrize("corner, fault", [("tt", "doubled"), ("ss", "doubled"), ("tt", "fall_power"),
+                                           ("tt", "ck_alone"), ("tt", "load_kept")])
+def test_ck_rise_energy_refuses_a_planted_fault(tmp_path, corner, fault):
+    library = LIBRARIES[corner]
+    found = ck_rise_energy(tmp_path, corner, netlist("ectel_buf_1"), rail_rises=fault != "ck_alone")
+    kind = "fall_power" if fault == "fall_power" else "rise_power"
+    expected = table("ectel_buf_1", "Y", "CK", "internal_power", kind, library) * 1e-12
+    energy = found["supply"] if fault == "load_kept" else found["energy"]
+    if fault == "doubled":
+        expected *= 2
+    assert energy != pytest.approx(expected, rel=0.05, abs=0)
+
+
+def test_ck_rise_energy_fails_without_its_netlist(tmp_path):
+    with pytest.raises(spice.SimulationError, match="include"):
+        ck_rise_energy(tmp_path, "tt", tmp_path / "ectel_buf_1.spice")
+
+
+def test_ck_rise_energy_fails_on_a_run_shorter_than_its_window(tmp_path):
+    with pytest.raises(spice.SimulationError, match="q_edge|y_end"):
+        ck_rise_energy(tmp_path, "tt", netlist("ectel_buf_1"), cut_short=True)
+
+
+# interpolation run at one midpoint of the grid without the added slews
+
+MIDPOINT = (math.sqrt(0.05 * 0.12), math.sqrt(0.002 * 0.006))
+
+# every midpoint of that grid stays under 4% in the make interpolation run
+INTERPOLATION_BOUND_PCT = 5
+
+
+def buffer_cell():
+    return tel.load_cells(ROOT / "char/cells.toml", EXTRACTED)["ectel_buf_1"]
+
+
+def midpoint_errors(tmp_path, scale=1.0, slew_factor=1.0):
+    cell = buffer_cell()
+    slews, loads, tables = interpolation.read_tables(TYPICAL, cell)
+    coarse_slews, coarse_tables = interpolation.without_added(slews, tables)
+    coarse_tables = {key: [[scale * v for v in row] for row in rows]
+                     for key, rows in coarse_tables.items()}
+    slew, load = MIDPOINT
+    simulated = interpolation.simulate(cell, "tt", netlist("ectel_buf_1"), tmp_path / "midpoint",
+                                       slew * slew_factor, load)
+    return interpolation.errors(simulated, coarse_slews, loads, coarse_tables, slew, load)
+
+
+def test_interpolation_at_one_midpoint(tmp_path):
+    found = midpoint_errors(tmp_path)
+
+    # bilinear weights of the four enclosing entries: slews 0.05 and 0.12, loads 2 and 6 fF
+    library = liberty.read(TYPICAL)
+    template = library.one("lu_table_template", "delay_template")
+    assert [template.numbers("index_1")[0][i] for i in (1, 3)] == [0.05, 0.12]
+    assert [template.numbers("index_2")[0][j] for j in (1, 2)] == [0.002, 0.006]
+    pin = library.one("cell", "ectel_buf_1").one("pin", "Y")
+    timing = [block for block in pin.find("timing") if block.attrs["related_pin"] == "A"]
+    rows = timing[0].one("cell_rise").numbers("values")
+    slew, load = MIDPOINT
+    u, v = (slew - 0.05) / (0.12 - 0.05), (load - 0.002) / (0.006 - 0.002)
+    expected = ((1 - u) * (1 - v) * rows[1][1] + u * (1 - v) * rows[3][1]
+                + (1 - u) * v * rows[1][2] + u * v * rows[3][2])
+    entry = [e for e in found if e["arc"] == "A to Y rise" and e["figure"] == "delay"]
+    assert len(entry) == 1
+    assert entry[0]["table"] == pytest.approx(expected, rel=1e-9, abs=0)
+
+    assert len(found) == 12
+    for figure in ("delay", "slew"):
+        assert abs(interpolation.worst(found, figure, "pct")["pct"]) < INTERPOLATION_BOUND_PCT
+
+
+@pytest.mark.parametrize("fault", ["doubled_tables", "doubled_slew"])
+def test_interpolation_refuses_a_planted_fault(tmp_path, fault):
+    if fault == "doubled_tables":
+        found = midpoint_errors(tmp_path, scale=2.0)
+    else:
+        found = midpoint_errors(tmp_path, slew_factor=2.0)
+    assert abs(interpolation.worst(found, "delay", "pct")["pct"]) > INTERPOLATION_BOUND_PCT
+
+
+@pytest.mark.parametrize("order", ["small_first", "large_first"])
+def test_interpolation_worst_in_both_orders(order):
+    entries = [{"figure": "delay", "pct": 1.0, "ps": -3.0}, {"figure": "delay", "pct": -2.0, "ps": 2.0}]
+    if order == "large_first":
+        entries.reverse()
+    assert interpolation.worst(entries, "delay", "pct")["pct"] == -2.0
+    assert interpolation.worst(entries, "delay", "ps")["ps"] == -3.0
+    with pytest.raises(ValueError):
+        interpolation.worst(entries, "slew", "pct")
+
+
+def test_interpolation_axes():
+    assert interpolation.midpoints([0.02, 0.08]) == pytest.approx([0.04], abs=0)
+    assert interpolation.interpolate([1, 2], [10, 20], 1.25) == 12.5
+    with pytest.raises(ValueError):
+        interpolation.interpolate([1, 2], [10, 20], 2.5)
+    slews, tables = interpolation.without_added([0.02, 0.08, 0.2, 0.3, 0.5], {"t": [[1], [2], [3], [4], [5]]})
+    assert slews == [0.02, 0.3]
+    assert tables == {"t": [[1], [4]]}
+    with pytest.raises(ValueError, match="0.2"):
+        interpolation.without_added([0.02, 0.08, 0.3, 0.5], {})
+
+
+def test_interpolation_fails_without_its_liberty(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        interpolation.read_tables(tmp_path / "ectel_typ_1p20V_25C.lib", buffer_cell())
+
+
+def test_interpolation_fails_without_its_netlist(tmp_path):
+    slew, load = MIDPOINT
+    with pytest.raises(spice.SimulationError, match="include"):
+        interpolation.simulate(buffer_cell(), "tt", tmp_path / "ectel_buf_1.spice",
+                               tmp_path / "midpoint", slew, load)
+
+
+def test_interpolation_fails_on_an_arc_missing_from_the_tables():
+    tables = {("A", "Y", "rise", "delay"): [[1.0, 1.0], [1.0, 1.0]]}
+    simulated = {("A", "Y", "rise", "delay"): 1.0, ("A", "Y", "rise", "slew"): 0.02}
+    with pytest.raises(ValueError, match="slew"):
+        interpolation.errors(simulated, [0.02, 0.05], [0.001, 0.002], tables, 0.03, 0.0015)
