@@ -28,20 +28,23 @@ build/lef/%.lef: build/gds/%.gds verilog/%.v layout/lef.py
 views: lef lib
 	cp build/lef/*.lef lef/
 	cp $(LIBS) lib/
-	$(PYTHON) char/specify.py --lib lib/ectel_typ_1p20V_25C.lib
+	cp build/verilog/*.v verilog/
 
 extract: $(NETLISTS)
 
 $(NETLISTS) &: $(CELLS:%=build/gds/%.gds) $(CELLS:%=cells/%.cdl)
 	signoff extract signoff/ectel.toml
 
-lib: $(LIBS)
+lib: $(LIBS) $(CELLS:%=build/verilog/%.v)
 
 build/lib/ectel_typ_1p20V_25C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
 	$(PYTHON) char/characterise.py --corner tt -o $@
 
 build/lib/ectel_slow_1p08V_125C.lib: $(NETLISTS) $(CHAR) $(CELLS:%=lef/%.lef)
 	$(PYTHON) char/characterise.py --corner ss -o $@
+
+build/verilog/%.v: verilog/%.v $(LIBS) char/specify.py char/liberty.py
+	$(PYTHON) char/specify.py $< --lib build/lib/ectel_typ_1p20V_25C.lib --slow build/lib/ectel_slow_1p08V_125C.lib -o $@
 
 block: $(BLOCK)/6_final.gds
 
@@ -57,6 +60,11 @@ tapcap: extract
 	mkdir -p build/tapcap
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tapcap/
 	cd build/tapcap && PDK=ihp-sg13g2 ngspice -b ../../benches/tap_cap.sp | tee tap_cap.txt | grep tap_cap_ff
+
+# the characteriser's transient at the grid's geometric midpoints, with and without the added slews
+.PHONY: interpolation
+interpolation: extract
+	$(PYTHON) char/interpolation.py --corner tt --cell ectel_buf_1
 
 abut: gds
 	$(PYTHON) layout/abut.py $(CELLS:%=build/gds/%.gds) --out build/abut

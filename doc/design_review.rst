@@ -1,25 +1,248 @@
-Design review cases
+Design review table
 ===================
 
-The cases below were found by reading the plan and were judged against it, not simulated. Each holds for the plan as written. The rule it sets is part of the description of the part it concerns, and the case stands in ``signoff/pending`` until that part is built and the case is run. The delay cell and the wave-order check are not built yet. The block flow of block/core is, and the third case is run against it.
+Every finding of the design review of the plan is listed here with its severity, the fix, and the test or run that covers it in this repository. A finding whose part is not built yet is marked open, with the part that will cover it and its row in ``signoff/pending``. The last three rows are the cases of the second review, which were judged against the plan and not simulated.
 
-Mismatch between local delay cells
-----------------------------------
+The severities are used as follows.
 
-Each TEL flip-flop takes CKD from its own ectel_dly_1, and an encoder that drives it takes CKD from another. Hold at the flip-flop needs the second wave, which starts one cell delay after the encoder's CKD, to arrive after the flip-flop's CKD. Delta of about 1000 ps and a delay cell 10% slower than its neighbour move the sampling edge by 100 ps, which is more than one cell delay of about 80 ps. A delta that doubles over 0.5 V of well bias moves by roughly 7% for 10 mV of threshold mismatch, so such a spread is likely. The plan's wave-order check gives every delay cell the same Liberty delay, and mismatch samples are run only for the balance rows.
+========  ==========================================================================
+critical  a cell or a routed block would be wrong on silicon, and no tool reports it
+major     a check, a view or a reported figure is wrong or missing, so a fault can
+          pass sign-off or a figure misleads
+minor     a budget, a bound or the wording of the plan
+========  ==========================================================================
 
-Rule: ectel_dly_1 is run over mismatch samples, and ``block/waves.py`` subtracts the 3-sigma difference of delta between two delay cells from every setup and hold margin. Paths that then fail are lengthened. Pending row: ``library:check:delay_mismatch_hold``.
+.. list-table::
+   :header-rows: 1
+   :widths: 8 26 8 26 32
 
-Earliest second wave
---------------------
-
-Hold is set by the earliest second-wave arrival, but the plan's check uses arcs characterised in the slowest side state and the load cells at code 11. In an AND cell with both inputs at 1, several pull-down branches conduct during the second wave and Y_N rises sooner than the single-branch arc. At VBAL = 00 the false rail also loses up to 9.6 fF of load and is faster still. A path with a small hold margin at code 11 can then store the wrong value.
-
-Rule: the characteriser also writes fastest-state arcs, and the wave-order check uses them with VBAL = 00 for the earliest second wave, while the slowest arcs and code 11 stay for the latest arrivals. Pending row: ``library:check:earliest_second_wave``.
-
-Kit cells on TEL rails and VTRIM
---------------------------------
-
-The plan keeps the resizer and the clock-tree tools off VPW only. Port buffering, slew repair or hold repair may still put an sg13g2 buffer on one rail of a TEL pair, which delays one value's first wave by a buffer delay and puts an NMOS outside a pocket. A port buffer on VTRIM turns a 0.2 V trim voltage into a logic level. Neither gate-level simulation nor the cell checks see this.
-
-Rule: the block flow sets dont_touch on every TEL rail and on VTRIM, leaves them out of port buffering, repairs rails only with TEL cells on both rails, and fails when a kit cell drives any of these nets. block/core now does this for every net on a TEL cell's signal pins, VPW and CK among them, and repairs no rail at all. The procedure ``ectel_check_drivers`` in ``block/checks.tcl`` ends the flow, and ``tests/test_block.py`` plants a kit buffer on a rail and on VPW and runs port buffering without dont_touch. VTRIM joins the same nets when the delay cell is drawn.
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - DR-1
+     - A single-row pocket lies 0.93 from the N+Activ of kit fill, tie and flip-flop cells across the shared VSS edge (NBL.e).
+     - critical
+     - Two-row frame with VDD at both edges and the pocket around the middle VSS rail.
+     - ``make abut`` places both cells in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ, and 0.995 with the pocket one grid step wider. The deck's NBL.e misses that step beside kit logic cells (test_deck_catches_nbulay_near_kit, strict xfail, and the row library:tool:nbl_e_beside_kit_nmos).
+   * - DR-2
+     - Pockets of cells that share a rail come closer than NBL.b and NBL.c allow when the cells are offset.
+     - critical
+     - In the two-row frame pockets that share a VDD rail merge through the nBuLay under the NWell.
+     - ``make abut`` shifts a second row pair by one site above the first, TEL cell over TEL cell and over kit cells, with no violation. The abutment check of ``signoff run`` places TEL cells above and below each other in 7.56 um rows.
+   * - DR-3
+     - Setup and hold of the flip-flop to CK have no datum, since both data rails are equal at both CK edges.
+     - major
+     - The flip-flop samples at the rising edge of CKD.
+     - Open: ectel_dff_1 and its arcs (library:cell:ectel_dff_1).
+   * - DR-4
+     - The logic check and the precharge arcs drive a data rail high while CK is low, where the footless stack fights its precharge.
+     - major
+     - Each cell states its input rule, precharge arcs are taken with the data rails falling at the CK edge, and the Verilog gives X for an overlap that lasts.
+     - signoff/ectel.toml gives ectel_buf_1 ``vectors`` that keep the data rails low while CK is low, and the logic check passes at tt and ss. char/tel.py lowers every data rail at the CK fall, and the arcs check re-simulates CK falling to Y and Y_N. tests/test_models.py covers the X of a lasting overlap (DR-29).
+   * - DR-5
+     - A Metal2 track offset of 0.24 leaves 189 of 283 kit signal pins without an on-track Via1.
+     - major
+     - The technology LEF's tracks are used as they are, and every TEL pin covers a crossing.
+     - tests/test_views.py::test_committed_pins_cover_a_track_crossing on lef/\*.lef, test_pin_just_off_a_crossing with a pin 0.005 off both tracks. block/core/tracks.tcl, and the routed check of ``signoff run``.
+   * - DR-6
+     - A widened pull-down leaves the per-cycle charge of a combinational cell far inside its ned limit.
+     - major
+     - A locked row on the spread of first-rail delay, and the fault planted against both rows.
+     - The faults check of ``signoff run`` catches tests/faults/widened_pulldown_buf_1.patch through spread_buf_1 and not through ned_buf_1, a listed miss (ectel:faults:widened_pulldown_ned_buf_1). The other cells' entries are open with their cells.
+   * - DR-7
+     - The mismatch-factor rows sat exactly on their bound, and the measured load gives about 3.3.
+     - minor
+     - mf_tot is reported from the measured load capacitance, with a stretch row at 4.
+     - benches/balance.py, and tests/test_balance.py::test_mismatch_factor_just_short_of_its_stretch on both sides of the bound. The spec check reports mf_buf_1 against its stretch row.
+   * - DR-8
+     - With VBAL = 11 and a short delta the loaded first wave can overtake the second, and all Icarus vectors still pass.
+     - critical
+     - block/waves.py times the routed TEL copy with OpenSTA and states the allowed ranges.
+     - Open: block/waves.py (library:check:wave_order).
+   * - DR-9
+     - Next-release rows in the lock keep a first release from passing.
+     - minor
+     - One configuration holds the whole specification, and a release is cut only when signoff/pending is empty.
+     - signoff/ectel.toml includes the whole locked limits file, and signoff/pending lists every row, cell and fault not met or not built.
+   * - DR-10
+     - A report that trusts port names passes a layout with VPW shorted to VSS.
+     - major
+     - reports/quiet.py reads the extracted netlist and fails when VPW is not a net of its own.
+     - Open: reports/quiet.py and the fault vpw_on_vss (library:report:quiet_neighbour, library:fault:vpw_on_vss).
+   * - DR-11
+     - Every pair of successive values over loads, corners, samples and faults came to about 165 minutes on two cores.
+     - minor
+     - Combinational cells drive each value once from precharge, and only the flip-flop visits pairs.
+     - benches/balance_buf_1.sp runs one transient a C_add point. Each CI run prints the time of its stage "signoff run". The flip-flop's pairs are open with its cell.
+   * - DR-12
+     - One transient an arc and point at a 1 ps step came to about 90 minutes.
+     - minor
+     - One transient a (slew, load) point holds every arc, ngspice chooses its step under 5 ps, and setup and hold take six bisection steps.
+     - char/characterise.py. Each CI run prints the time of its stage "build, extract, characterise". Setup and hold are open with ectel_dff_1.
+   * - DR-13
+     - With VPW held by an ideal source the tap bench sees no difference with or without the tap.
+     - major
+     - VPW is fed through a stated resistance with the isolbox junctions, and the tap's capacitors are sized from the charge budget.
+     - ``make tapcap`` (45.4 fF) and tests/test_tap.py. The bench tap_vpw is open (ectel:logic:ectel_tapiso_1/bench, ectel:spec:tap_bounce).
+   * - DR-14
+     - ned_pct of a combinational cell is met by construction, 200 times below its limit.
+     - minor
+     - The ned rows keep the paper's values, and the spread row carries the discrimination.
+     - The spec check of ``signoff run`` gives ned_buf_1 and spread_buf_1. The study of the other cells is open with them.
+   * - DR-15
+     - The flow places kit fill cells in every gap beside TEL cells.
+     - major
+     - The frame keeps 0.89 of side margin, and its edges face only kit PMOS and NWell ties.
+     - ``make abut`` with sg13g2_fill_1 and fill_2 in every flip. tests/test_block.py::test_fill_cells_beside_tel_cells finds fill cells against TEL cells in block/core, whose routed GDS passes the kit deck in the routed check.
+   * - DR-16
+     - The deck generates nBuLay under NWell merged across a VDD rail, and a pocket 1.41 from the rail breaks NBL.b.
+     - critical
+     - The pocket's nBuLay runs the full height of the cell.
+     - tests/test_frame.py::test_nbulay_is_frame_box, and ``make abut`` with kit NWell and TEL pockets across a shared VDD rail.
+   * - DR-17
+     - Magic reads PMOS over an nBuLay strip under 2.28 high as pnpMPA devices.
+     - critical
+     - NWell over nBuLay is 2.42 high in each half.
+     - tests/test_views.py::test_extracted_devices_are_thin_oxide_mos on the netlists of ``signoff extract``, and the lvs check of ``signoff run``.
+   * - DR-18
+     - ADDITIONAL_SITES starts the two-row rows on the core's bottom edge, a VSS rail, and placement accepts TEL cells there.
+     - critical
+     - block/core/rows.tcl rebuilds the rows on the kit's VDD rails, and the rail check fails the flow otherwise.
+     - tests/test_block.py: test_flow_starts_two_row_rows_on_vss, test_rows_built_on_vdd_rails, test_rows_on_the_core_edge_pass_the_placer_but_not_the_rails, and the rail check's refused cases. The fault entry two_row_rows_on_vss of signoff/ectel.toml plants the case with tests/faults/two_row_rows_on_vss.patch, and the routed check of ``signoff run`` fails its GDS in LVS (VDD and VSS shorted) and DRC.
+   * - DR-19
+     - buffer_ports puts a kit buffer between the VPW pin and the cells.
+     - critical
+     - VPW, VTRIM, VBAL and every TEL rail are dont_touch before floorplan, and the flow fails when a kit cell reaches them.
+     - block/core/untouched.tcl and the driver check of block/checks.tcl. tests/test_block.py::test_port_buffers_without_dont_touch_fail.
+   * - DR-20
+     - PDN-0185 stops the kit's grid on a core under about 85 um wide.
+     - minor
+     - The block sets its die and core areas.
+     - block/core/config.mk sets a core of 96 x 60.48 um, and ``make block`` runs in every CI run.
+   * - DR-21
+     - A combinational cycle starts precharged and ends discharged, so the ned entries cannot be caught.
+     - major
+     - The ned entries are listed misses with their figures, the spread entries carry the catch, and the flip-flop's sampling stage gets a patch of its own. DR-27 corrects the reasoning.
+     - ectel:faults:widened_pulldown_ned_buf_1 with its figures. The entries of the AND, XOR and flip-flop are open with their cells.
+   * - DR-22
+     - signoff does not simulate setup and hold of a cell that states ``vectors``.
+     - major
+     - A 'tool:' row, and the project's own bench runs the extracted flip-flop at the stated setup and hold and 30% short of them.
+     - Open: ectel_dff_1.
+   * - DR-23
+     - The plan's Y_N = CK·(A_N + B_N) rises on A_N alone, which the cell never does.
+     - major
+     - Functions are written as the networks are, in the table, the Verilog and the Liberty.
+     - Open: ectel_and2_1 (library:cell:ectel_and2_1).
+   * - DR-24
+     - In a chain the data rails fall one driver precharge delay after CK, and the footless stack draws charge against its precharge until then.
+     - major
+     - Liberty keeps the condition that signoff re-simulates. The balance benches drive inputs as a chain does, and a late-precharge delay is characterised for the datasheet.
+     - Open: library:bench:chain_drive, library:char:late_precharge, and the low-phase rule of library:check:wave_order.
+   * - DR-25
+     - Back bias alone trims a strongly driven starving device by under 10%, and a reference in the same pocket cancels the trim.
+     - critical
+     - Only the clock switch and the starving NMOS sit in the VTRIM pocket, held near threshold by a reference on VPW.
+     - Open: ectel_dly_1 (library:cell:ectel_dly_1, ectel:spec:delta_nominal, ectel:spec:delta_span).
+   * - DR-26
+     - 10 mV of threshold mismatch moves delta by about twice a buffer delay, so local delay cells disagree.
+     - critical
+     - One delay cell a block, and CKD a second clock net built by the clock-tree tool.
+     - Open: ectel_dly_1 and the CKD tree of the block flow.
+   * - DR-27
+     - In a schematic AND the A-rail devices at three times their width moved ned_pct from 0.39% to 1.46% (limit 1.56%).
+     - minor
+     - The ned entries are expected misses at the widths a generator error makes, and each patch states its factor.
+     - Open: the widened pull-down entries of ectel_and2_1 and ectel_xor2_1.
+   * - DR-28
+     - The schematic AND drew 4.98 fC between CK and CKD for A = 0 and 4.49 fC for A = 1.
+     - major
+     - Reported as the cell's enclosed figure, and the AND's false-rail stacks are sized for equal fall rates.
+     - Open: ectel_and2_1 and reports/quiet.py (ectel:spec stretch row enclosed_and2_1).
+   * - DR-29
+     - The model gave X at every precharge of a chain of buffers sharing CK.
+     - major
+     - Outputs are low while CK is low. X only where a data rail is still high ``overlap_limit`` after CK fell, a model parameter.
+     - tests/test_models.py::test_chain_shows_no_x_and_carries_the_values runs four ectel_buf_1 on one CK in Icarus with the specify delays, and test_chain_with_a_limit_under_one_fall_delay_shows_x plants the old behaviour. The signoff rebuilt check holds verilog/\*.v equal to the models that ``make lib`` writes.
+   * - DR-30
+     - A design that takes only the views routes with the rows upside down and kit buffers on VPW and every TEL rail.
+     - critical
+     - One include, block/ectel.mk, sets the views, the site and every hook.
+     - Open: block/ectel.mk (library:block:core). Today only block/core carries the hooks.
+   * - DR-31
+     - Taps at a fixed pitch gave a design of three buffers 14 taps (813 um2).
+     - major
+     - The tap bench gives a reach, and taps are placed within it of every TEL cell and nowhere else.
+     - Open: the tap bench and taps by reach (ectel:spec:tap_bounce, library:block:core).
+   * - DR-32
+     - With CK as a clock the clock-tree tool took TEL outputs as clock nets and stopped, so CK has no tree.
+     - major
+     - CK and CKD carry ``clock : true``, the constraints stop propagation at TEL outputs, and the tool builds both trees.
+     - Open: library:block:core. block/core drives CK from its pin with a virtual clock.
+   * - DR-33
+     - A port buffer on the output side of a TEL rail hangs on the rail by its input, and the driver check passed it.
+     - critical
+     - Nets are judged by the pins they reach, and any kit pin on a TEL data or bias net fails the check.
+     - tests/test_block.py::test_output_side_port_buffer_fails plants a kit buffer between the rail Y0 and its block pin on the placed database, test_kit_input_alone_on_a_rail_fails a kit input alone on a rail, and test_port_buffers_without_dont_touch_fail names all eight output-side buffers that buffer_ports inserts. The old check passed the output-side buffer. test_tel_nets_of_the_routed_block passes the final block.
+   * - DR-34
+     - The rail check skipped the buffer's VSS rail, drawn as two boxes, and passed with the VSS followpin cut away under two buffers.
+     - critical
+     - Boxes of one pin are clipped to the rail's band and joined, and a TEL cell with fewer than three judged rails or a kit cell with fewer than two fails.
+     - tests/test_block.py::test_vss_followpin_cut_under_two_buffers_fails, which the old check passed, and test_vss_followpin_cut_under_part_of_a_buffer_fails. test_every_cell_shows_all_its_rails finds three rails on every TEL cell and two on every kit cell of block/core, and test_buffer_without_one_vss_rail_box_fails refuses a buffer with either VSS box removed.
+   * - DR-35
+     - The earliest second wave arrives in the fast corner, which no Liberty holds.
+     - major
+     - The characteriser also writes a fast Liberty at 1.32 V and -40 C.
+     - Open: library:char:fast_corner.
+   * - DR-36
+     - The flip-flop's sampling reset ends 262 ps after CK at tt, and delta trims down to about 350 ps.
+     - major
+     - The datasheet states the least CK to CKD time, and the wave-order check holds CKD minus CK above it.
+     - Open: ectel_dff_1 and library:check:wave_order.
+   * - DR-37
+     - An overlap limit taken from cone depth times the late-precharge delay spans the whole low phase at the fastest allowed clock.
+     - major
+     - The limit is the largest CK-to-output fall delay at ss plus a CK skew and a margin, written by char/specify.py.
+     - tests/test_models.py at a CK low time of twice the limit: test_rail_held_high_shows_x_until_ck_rises, test_limit_spanning_the_low_phase_never_fires (the old limit planted), and the cases 1 ps either side of the limit. tests/test_char.py::test_overlap_limit_from_the_committed_slow_liberty.
+   * - DR-38
+     - The clock-tree stage legalises twice and can move a TEL cell out of its tap's reach.
+     - major
+     - The tap step legalises once and fixes every TEL cell and tap before the tree.
+     - Open: taps by reach (library:block:core).
+   * - DR-39
+     - In mixed designs kit register clock pins share CK leaf nets and plaintext pins feed encoders and kit flip-flops.
+     - major
+     - Nets are judged by pin, and on CK and CKD nets the tree's buffers and kit register clock pins are allowed.
+     - The judging by pin is in the driver check (DR-33). The CK and CKD allowance is open with the trees (library:block:core).
+   * - DR-40
+     - Stopping clock propagation at every TEL output removes CKD, which is the delay cell's output.
+     - major
+     - CKD is a generated clock of CK at the delay cell, and the sequential cells' output arcs are rising-edge launches.
+     - Open: ectel_dly_1, ectel_dff_1 and the trees.
+   * - DR-41
+     - Neither the fast corner nor the least CK to CKD time is judged by signoff.
+     - major
+     - One fast-corner arc is compared with a second simulation, and the flip-flop's bench runs at and 30% short of the least CK to CKD time.
+     - Open: library:char:fast_corner and ectel_dff_1.
+   * - DR-42
+     - A window that ends at the slowest rail's midpoint cuts one value's edge in half, and trapezoidal integration rings by tens of nA.
+     - major
+     - The window ends at 90% of the slowest swing, currents are integrated with gear, and the report adds the bulk current.
+     - Open: reports/quiet.py (library:report:quiet_neighbour).
+   * - local delay cells
+     - An encoder and a flip-flop on delay cells 10% apart move the sampling edge by more than a gate delay.
+     - critical
+     - ectel_dly_1 is run over mismatch samples, and block/waves.py subtracts the 3-sigma difference of delta from every margin. DR-26 later put one delay cell in a block.
+     - Open: library:check:delay_mismatch_hold.
+   * - earliest second wave
+     - With both inputs at 1 several branches conduct, and at VBAL = 00 the false rail is lighter, so the second wave comes sooner than the slowest arc.
+     - major
+     - The characteriser writes fastest-state arcs, and the wave-order check uses them with VBAL = 00 for the earliest second wave.
+     - Open: library:check:earliest_second_wave.
+   * - kit cells on TEL nets
+     - Port buffering, slew or hold repair can put a kit buffer on one rail of a pair or on VTRIM.
+     - critical
+     - dont_touch on every TEL net before floorplan, no repair of rails, and the flow fails when a kit cell reaches one.
+     - block/core/untouched.tcl and the driver check, with the tests named under DR-19 and DR-33. VTRIM joins the judged nets when the delay cell is drawn.

@@ -44,8 +44,8 @@ def width_of(cell, layout):
     return box.width(), box.height()
 
 
-def build(cells, out):
-    """Two pairs of rows sharing a VDD rail; the upper pair is shifted by one site."""
+def build(cells, out, kit_cells=KIT_CELLS, flips=FLIPS, pairs=2):
+    """Pairs of rows sharing a VDD rail; each pair is shifted by one site from the one below."""
     layout = db.Layout()
     layout.dbu = 0.001
     layout.read(str(kit_gds()))
@@ -62,7 +62,7 @@ def build(cells, out):
             raise SystemExit(f"abut: {path} has no cell {path.stem}")
         tel.append(layout.cell(path.stem))
     kit = []
-    for name in KIT_CELLS:
+    for name in kit_cells:
         cell = layout.cell(name)
         if cell is None:
             raise SystemExit(f"abut: kit cell {name} not found")
@@ -70,7 +70,7 @@ def build(cells, out):
 
     top = layout.create_cell("abut_" + "_".join(cell.name for cell in tel))
     placed = []
-    for pair in range(2):
+    for pair in range(pairs):
         y = pair * 2 * ROW
         x = pair * SITE
         if pair:
@@ -79,7 +79,7 @@ def build(cells, out):
             top.insert(db.DCellInstArray(fill.cell_index(), flip("R0", 0, y + ROW, SITE, ROW)))
         step = 0
         for cell in tel:
-            for name in FLIPS:
+            for name in flips:
                 neighbour = kit[(step + pair) % len(kit)]
                 x += stack(top, neighbour, x, y, step + pair)
                 width, height = width_of(cell, layout)
@@ -106,7 +106,7 @@ def stack(top, cell, x, y, parity):
 ABUTMENT_RULES = ["Act.b", "pSD.b", "pSD.d", "NW.b", "NBL.b", "NBL.e", "nmosi.b", "nmosi.c", "M1.b"]
 
 
-def run_drc(gds, topcell, folder, options=(), checked=ABUTMENT_RULES):
+def run_drc(gds, topcell, folder, options=(), checked=ABUTMENT_RULES, cores=None):
     """Marker counts by rule, zeros included, from one run of the kit's DRC runner."""
     root = os.environ.get("PDK_ROOT")
     if not root:
@@ -115,7 +115,10 @@ def run_drc(gds, topcell, folder, options=(), checked=ABUTMENT_RULES):
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("*.lyrdb"):
         old.unlink()
-    cores = os.environ.get("ABUT_CORES", str(os.cpu_count() or 1))
+    # with more than one part the runner starts one KLayout a rule table, about 4 s each,
+    # which on these small arrays costs more than the parts save
+    if cores is None:
+        cores = os.environ.get("ABUT_CORES", "1")
     command = [sys.executable, str(deck), f"--path={gds}", f"--topcell={topcell}",
                f"--run_dir={folder}", f"--mp={cores}", "--no_density", *options]
     with open(folder / "drc.log", "w") as log:

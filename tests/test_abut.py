@@ -40,7 +40,8 @@ def test_rails_line_up(tmp_path):
 
 @pytest.mark.drc
 def test_tie_drawn_tall_to_the_edge_is_caught(tmp_path):
-    # the tie's taller part reaches the cell edge, where kit N+Activ lies 0.16 beyond it
+    # the tie's taller part reaches the cell edge, where kit N+Activ lies 0.16 beyond it;
+    # one cell between two sg13g2_fill_1 is the least array that shows it
     gds = tmp_path / "ectel_buf_1.gds"
     ectel_buf_1.build(gds)
     layout = db.Layout()
@@ -49,7 +50,7 @@ def test_tie_drawn_tall_to_the_edge_is_caught(tmp_path):
     cell.shapes(layout.layer(1, 0)).insert(db.Box(0, 3615, 390, 3945))
     cell.shapes(layout.layer(14, 0)).insert(db.Box(-65, 3585, 630, 3975))
     layout.write(str(gds))
-    topcell, _ = abut.build([gds], tmp_path / "abut.gds")
+    topcell, _ = abut.build([gds], tmp_path / "abut.gds", kit_cells=["sg13g2_fill_1"], flips=["R0"], pairs=1)
     counts = abut.run_drc(tmp_path / "abut.gds", topcell, tmp_path / "drc")
     assert counts["nmosi.b"] == 0
     assert counts.get("Act.b", 0) > 0 and counts.get("pSD.d", 0) > 0, counts

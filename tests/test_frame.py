@@ -271,8 +271,8 @@ def test_deck_clean_beside_kit(tmp_path):
 
 @pytest.mark.drc
 @pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-    "the nbulay table reports no NBL.e with the nBuLay 0.995 from kit N+Activ: its nets join "
-    "every contacted N+Activ to the nBuLay through the transistor channels, so none is unrelated"))
+    "the nbulay table reports no NBL.e with the nBuLay 0.995 from the N+Activ of kit logic cells "
+    "that share the TEL cells' rails (pending row library:tool:nbl_e_beside_kit_nmos)"))
 def test_deck_catches_nbulay_near_kit(tmp_path, monkeypatch):
     shifted(monkeypatch, nbulay_out)
     gds, topcell = placed(tmp_path)

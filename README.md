@@ -16,13 +16,13 @@ The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decod
 | CDL schematic | cells/CELL.cdl |
 | layout generator | layout/CELL.py, written to build/gds/CELL.gds |
 | LEF | lef/CELL.lef and the site lef/ectel_site.lef, written from the GDS |
-| Verilog model | verilog/CELL.v, with a specify block written by char/specify.py |
+| Verilog model | verilog/CELL.v, with the specify block and `overlap_limit` that char/specify.py writes into build/verilog |
 | Liberty | lib/ectel_typ_1p20V_25C.lib and lib/ectel_slow_1p08V_125C.lib, written by char/characterise.py |
 | rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
 | routed block | block/core, placed and routed by OpenROAD-flow-scripts into build/block |
 | benches | benches/CELL.sp with their post scripts, run on the extracted cells by `signoff run` for the specification's rows |
 
-docs/library.md describes the frame, the pins, the timing and power views, the balance figures, the routed block and the sign-off of two-row cells. docs/review.md maps each design-review finding to the test or run that covers it.
+doc/library.md describes the frame, the pins, the timing and power views, the Verilog models, the balance figures, the routed block and the sign-off of two-row cells. doc/design_review.rst lists each design-review finding with its severity and the test or run that covers it.
 
 ## Use
 
@@ -31,7 +31,7 @@ docs/library.md describes the frame, the pins, the timing and power views, the b
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF and Liberty over the committed files and rewrites the specify blocks, after a change to a layout, a schematic or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

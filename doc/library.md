@@ -38,7 +38,7 @@ The iDDPL buffer of the TEL paper (section II.B), six NMOS and six PMOS. The tru
 
 The names are those of the true rail. The false rail has X_N, M_N, A_N and Y_N. Every NMOS has its bulk on VPW.
 
-While CK is low, MP1 to MP4 hold X and M at VDD, so Y and Y_N are low. When CK rises, a rising A discharges X through the two-transistor stack and Y rises. The stack has no foot device, so a data rail that is still high when CK falls fights the precharge PMOS. Data rails must be low whenever CK is low, and the Verilog model gives X on both outputs while CK is low and a data rail is high.
+While CK is low, MP1 to MP4 hold X and M at VDD, so Y and Y_N are low. When CK rises, a rising A discharges X through the two-transistor stack and Y rises. The stack has no foot device, so a data rail that is still high when CK falls fights the precharge PMOS until its driver precharges too. Data rails must therefore be low whenever CK is low, apart from that overlap of one precharge delay in a chain.
 
 The clock reaches both halves through a poly spine at x = 1.30 to 1.50 that crosses under the VSS rail, because Metal2 is kept for VPW and for the router.
 
@@ -60,14 +60,21 @@ Every signal pin covers a crossing of the technology LEF's tracks (Metal2 at x =
 
 ## Timing and power views
 
-The Liberty files are written by `char/characterise.py` from the netlists of `signoff extract` (build/extracted/CELL.spice) with the kit's ngspice models, and the Verilog specify blocks are written from the typical file by `char/specify.py`. Both are committed with their generators, and `make views` renews them.
+The Liberty files are written by `char/characterise.py` from the netlists of `signoff extract` (build/extracted/CELL.spice) with the kit's ngspice models. `make lib` writes them into build/lib and the Verilog models into build/verilog, where `char/specify.py` adds the specify block from the typical file and `overlap_limit` from the slow one. The committed files are copied from there by `make views`, and the rebuilt check of `signoff run` holds `lib/*.lib`, `lef/*.lef` and `verilog/*.v` equal to the rebuilt ones.
 
 | file | corner | supply, temperature | models |
 |---|---|---|---|
 | lib/ectel_typ_1p20V_25C.lib | tt | 1.2 V, 25 C | mos_tt, res_typ, cap_typ |
 | lib/ectel_slow_1p08V_125C.lib | ss | 1.08 V, 125 C | mos_ss, res_wcs, cap_wcs |
 
-Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. A run of the characteriser at the geometric midpoints of a grid without them gave delays up to 3.8% (7 ps) above the tables' linear interpolation, at tt. With them the same run gave at most 1.6% (2.9 ps) for delays and 2.1% (1.3 ps) for slews. That run is not kept in the repository, and a new cell should be checked the same way.
+Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. `make interpolation` runs the characteriser's own transient for ectel_buf_1 at tt at the geometric midpoints of the grid, with and without those slews, and prints the largest error of every arc's delay and slew against linear interpolation of the committed typical tables. Its run on this commit (40 transients, 102 s on two workers) gave:
+
+| grid | midpoints | largest delay error | largest slew error |
+|---|---|---|---|
+| without 0.08, 0.2 and 0.5 ns | 16 | +3.99% (CK to Y_N fall), +7.79 ps (A to Y rise) | -3.82%, -1.66 ps |
+| with them | 28 | +1.64% (CK to Y_N fall), +3.25 ps | -2.06%, -2.12 ps |
+
+A new cell should be run the same way. tests/test_lib_second_sim.py runs one midpoint in every CI run and holds its errors under 5%.
 
 ### Arcs
 
@@ -89,15 +96,36 @@ Internal energy is the supply energy of each edge's settling window, less the le
 
 ### What is simulated again
 
-The liberty and arcs checks of `signoff run` re-simulate the evaluation and precharge delays and slews at one grid point per table, the pin capacitances and leakage states. Signoff does not simulate the CK-rise arcs or any energy of a cell with `vectors`, and no check of it covers the VPW capacitance. tests/test_lib_second_sim.py simulates these again on the extracted netlists at tt, at 50 ps and 2 fF.
+The arcs check of `signoff run` re-simulates, for ectel_buf_1 at tt and ss, the delay and slew of A to Y and A_N to Y_N rising and of CK to Y and CK to Y_N falling at one grid point each, the capacitances of A, A_N and CK, the leakage mean and two of the five leakage states. It does not simulate the CK-rise arcs or any energy of a cell with `vectors`, and nothing of ectel_tapiso_1, whose tap bench stands in for its models. tests/test_lib_second_sim.py simulates the following again on the extracted netlists with plain decks, at 50 ps and 2 fF.
 
-| figure | second simulation | tolerance |
-|---|---|---|
-| CK to Y rise delay | a plain transient with `.meas`, CK and A rising together | 2% (the CK fall delay lies 6% away) |
-| energy of the CK-high and CK-low halves of a cycle | `.meas integ` of the supply current over each half of a 10 ns cycle | 5% |
-| VPW capacitance of both cells | AC analysis at 1 MHz in the precharge state | 10% |
+| figure | corner | second simulation | seen (simulated, Liberty) | tolerance |
+|---|---|---|---|---|
+| CK to Y rise delay | tt | transient with `.meas`, CK and A rising together | 76.32, 76.38 ps | 2% (the CK fall delay lies 6% away) |
+| CK to Y_N rise delay | tt | the same with A_N | 76.26, 76.31 ps | 2% |
+| Y rise energy related to CK | tt | `.meas integ` of the supply over the characteriser's settling window of a CK rise with A, less the load's CV2 and the leakage of the state left | 0.576, 0.586 fJ | 5% |
+| the same | ss | the same with the slow Liberty | 0.726, 0.734 fJ | 5% |
+| energy of the CK-high and CK-low halves of a cycle | tt | `.meas integ` over each half of a 10 ns cycle, against the sum of the Liberty's energies and the loads' CV2 | 11.502, 11.502 and 20.518, 20.521 fJ | 5% |
+| VPW capacitance | tt | AC analysis at 1 MHz in the precharge state | 4.527, 4.455 fF (ectel_buf_1) and 45.32, 45.46 fF (ectel_tapiso_1) | 10% |
+| leakage of ectel_tapiso_1 | tt | `.op` of the supply current | 2134.65, 2134.65 pW | 5% |
+
+The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss and the three leakage states that signoff leaves out are not compared. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
 
 The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the load nearest to one ectel_buf_1 input pin (3.5 fF, so the 2 fF column). A path with a rise table only gets one delay.
+
+### Verilog models
+
+Each output rail of a model is its function gated by CK (`assign Y = CK & A`), so every rail is low while CK is low, as the cell is once its precharge has won. In a chain each data rail falls one CK-to-output fall delay of its driver after CK, and the model must not flag that overlap. A data rail that is still high `overlap_limit` after CK fell, while CK is still low, drives both output rails of the cell to X until CK rises. Icarus applies the specify delays only with `-gspecify`.
+
+`overlap_limit` is written into each model by `char/specify.py` from the slow Liberty:
+
+| part | value (ns) |
+|---|---|
+| largest CK-to-output fall delay at ss, at the specify point (ectel_buf_1, CK to Y) | 0.1031 |
+| CK skew budget between a driver and its loads | 0.05 |
+| margin for loads above the 2 fF table point (covers about 14 fF at ss) | 0.05 |
+| `overlap_limit`, rounded up to 1 ps | 0.204 |
+
+The least CK low time at which the models are tested is twice the limit (0.408 ns). A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
 
 ### Figures
 
@@ -153,8 +181,9 @@ The figures that signoff does not simulate again are compared in tests/test_bala
 | q_cycle_fc at 9.6 fF less that at 0, tt | VDD times 9.6 fF | 12.10 against 11.52 fC | 10% |
 | mf_tot, tt, 9.6 fF | the same with the load input capacitance computed from the extracted netlist (3.45 fF) | 3.763 against 3.782 | 10% |
 | value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.3 against 28.2 ps | 15% |
+| first-rail delay of value 1 and value 0 at C_add 0, tt | A to Y and A_N to Y_N in the typical Liberty at 30 ps slew and the measured loads (3.48 and 3.47 fF) | 67.36 against 73.42 ps, 67.29 against 73.35 ps | 15% |
 
-The computed cycle charge is low because it leaves out the crowbar current of the output inverters and the charge that flows while the inputs fall against the precharge PMOS. The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail.
+The computed cycle charge counts the wiring, the gate oxide and the zero-bias junctions only. The gate overlap and fringe capacitances of the models and the short-circuit current of the output inverters are not in it, and the bench's figure lies 17% above it. The bench's inputs fall with CK, so the fight of the footless stack against its precharge devices in a chain is not in either figure (pending row library:bench:chain_drive). The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail. The first-rail comparison refuses a copy of the bench whose delays are triggered on CK (367 ps).
 
 ### Widened pull-down
 
@@ -181,20 +210,30 @@ The netlist block/core/core.v is structural, so synthesis only copies it. The fl
 | after detailed placement | block/core/rails.tcl | the rail check below |
 | after the final report | block/core/final.tcl | the rail check again, with the fill cells, and the check of the TEL nets' drivers |
 
-The procedures are in block/checks.tcl. ADDITIONAL_SITES alone starts the two-row rows at the core's bottom edge, where the first kit row has VSS, so that both VDD rails of every TEL cell would lie on VSS followpins. The rebuilt rows start at 22.68 um and repeat every 7.56 um, so each TEL cell spans a flipped and an unflipped kit row that share the VSS rail in its middle. The rail check takes every full-width Metal1 rail of every placed cell and fails the flow when the rail does not lie within the height of a followpin of its own net, or touches one of another net. The driver check fails the flow when a kit cell drives a net of a TEL cell's signal pins, when VPW reaches any pin other than a TEL cell's VPW, or when a TEL cell's VPW pin is on another net.
+The procedures are in block/checks.tcl. ADDITIONAL_SITES alone starts the two-row rows at the core's bottom edge, where the first kit row has VSS, so that both VDD rails of every TEL cell would lie on VSS followpins. The rebuilt rows start at 22.68 um and repeat every 7.56 um, so each TEL cell spans a flipped and an unflipped kit row that share the VSS rail in its middle. The rail check judges each supply pin of every placed cell in bands of y as high as the block's Metal1 followpins (0.44 um), centred on each kit row line of the cell (every 3.78 um from its bottom edge). The pin's Metal1 boxes are clipped to the band and joined along x, and a band that they cover across the cell's full width is a rail. This is needed because ectel_buf_1 draws its VSS rail as two boxes, joined by a strap box that runs past the band. The check fails the flow in these cases:
+
+- a rail is not within the height of followpins of its own net along its whole length;
+- a rail touches a followpin of another net;
+- a TEL cell shows fewer than three rails, or a kit cell fewer than two;
+- a supply pin has no Metal1 box or is on no net.
+
+The driver check judges nets by the pins that they reach. The data rails are the nets of every signal pin of a TEL cell other than CK, CKD, the bias pins VPW, VTRIM and VBAL, and the CMOS-level pins of the encoder (D) and decoder (Z). Any kit pin on a data rail fails the flow, an input as much as an output, because a port buffer on the output side of a rail hangs on it by its input. Each bias pin of a TEL cell must lie on the net of its own name, and that net may reach no other pin. A kit output on a CK or CKD net fails too, until the block has a clock tree.
 
 CK has no clock tree. A clock on the CK port makes the TEL cells' CK pins clock-tree sinks and carries the clock through the CK to Y arcs onto the rails, so the block's SDC uses a virtual clock and CK is a dont_touch net driven straight from its pin.
 
-The figures below come from the routed block stage of a clean-clone `.ci/run` and its routed check of `signoff run`.
+The figures below come from `make block` (build/block/flow.txt) and the routed check of `signoff run` on this commit. Each CI run prints the time of its stage "routed block".
 
 | figure | value |
 |---|---|
 | instances | 387: 8 ectel_buf_1, 21 ectel_tapiso_1, 5 kit logic cells and 353 fill and decap cells |
 | design area without fill | 1696 um2, 29% of the core |
-| stage time | 51 s on 8 cores, 44 s on 2 cores (taskset), of which the flow's steps log 7 s |
 | routed check | DRC with no violation, LVS with 880 devices and 19 pins matched, VPW a pin of its own |
+| rail check | 97 rails after detailed placement, 803 in the final database |
+| driver check | no kit pin on 20 TEL rails or 1 bias net, no kit output on 1 clock net |
 
 The check does not cover the block's timing, antennas or density.
+
+The case of DR-18 is planted by tests/faults/two_row_rows_on_vss.patch, which leaves out the row rebuild and the two checks. The flow then places every TEL cell with its VDD rails on VSS followpins and stops at the final report (PSM-0069, VDD connectivity) after writing 6_final.odb. Its GDS, written by the flow's own step, fails the routed check of `signoff run` in LVS (VDD and VSS shorted) and in DRC (NW.a, NW.c, NW.d and NW.e). The fault entry two_row_rows_on_vss runs this in every `signoff run`.
 
 ## Sign-off of two-row cells
 
@@ -205,12 +244,12 @@ The configuration is signoff/ectel.toml. The following was seen in `signoff run`
 | lef | reads the site ectel_2row (0.48 x 7.56) from lef/ectel_site.lef and accepts the size and both VDD rails |
 | lvs | takes the two VDD rails as one net joined above (`joined = ["VDD"]`), and matches all devices and ports |
 | abutment | builds rows 7.56 um high of TEL cells only (10 side-by-side junctions in 7 rows), where a cell meets itself and a sample of the others above and below |
-| abutment with `library.abuts` | places the kit's 3.78 um cells unflipped in the 7.56 um rows, so every junction breaks rules inside the kit cells |
+| abutment with `library.abuts` | places the kit cells as flipped pairs sharing VDD at mid-height, the opposite rail order to the TEL frame, and rules break inside the kit cells, across the junction and inside the TEL cells |
 | abutment with SITE CoreSite | picks sg13g2_fill_1, nand2_1 and dfrbpq_1 and places them the same way, with the same result |
 | logic | with `legal = "CK \| !(A \| A_N)"` and `precharge = "!CK"` it raised no data input in 32 steps, so the cell states its own `vectors` |
 
-Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
+Because the abutment check cannot place kit cells beside a two-row cell, `layout/abut.py` stands in for it. It places each TEL cell in all four flips between pairs of kit rows (sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, lower row flipped so that both rows share the VSS rail), and a second pair of rows shifted by one site above, sharing the VDD rail. The kit's DRC deck, main and extra rules with density left out, reported no violation on that array in `make abut`. The deck runs as one process unless ABUT_CORES asks for more, because with more parts the kit's runner starts one KLayout a rule table, which on an array this small costs more than it saves. The signoff/pending row library:tool:abutment_kit_cells keeps this open.
 
-The deck's NBL.e does not judge the pocket against a kit NMOS. Its nets join every contacted N+Activ to the nBuLay through the transistor channels, so no kit diffusion counts as unrelated, and it reported nothing with the pocket moved 0.005 closer. tests/test_frame.py measures the 1.0 um from the pocket to the nearest kit N+Activ in the array itself.
+In the abutment array, where kit logic cells share the rails of the TEL cells, the deck's NBL.e reported nothing with the pocket moved 0.005 closer to their N+Activ. tests/test_frame.py therefore measures the 1.0 um from the pocket to the nearest kit N+Activ in the array itself.
 
 Cell areas from `signoff run`: ectel_buf_1 54.432 um2 (7.5 times sg13g2_buf_1), ectel_tapiso_1 58.061 um2.
