@@ -12,6 +12,7 @@ sys.path.insert(0, str(ROOT / "char"))
 import balance
 import liberty
 import spice
+from interpolation import interpolate
 
 RUNS = ROOT / "build/signoff/ectel/spec/balance_buf_1"
 EXTRACTED = ROOT / "build/extracted/ectel_buf_1.spice"
@@ -259,14 +260,6 @@ def test_mismatch_factor_against_the_input_capacitance():
     computed = false / true + 9.6 / min(true, false)
     assert figures["mf_tot"] == pytest.approx(computed, rel=0.1), f"bench {figures['mf_tot']:.3f}, computed {computed:.3f}"
     assert figures["c_true_ff"] == pytest.approx(true, rel=0.1)
-
-
-def interpolate(axis, values, point):
-    for low in range(len(axis) - 1):
-        if axis[low] <= point <= axis[low + 1]:
-            share = (point - axis[low]) / (axis[low + 1] - axis[low])
-            return values[low] + share * (values[low + 1] - values[low])
-    raise ValueError(f"{point} lies outside {axis}")
 
 
 def liberty_delay(pin, related, load):

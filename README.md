@@ -31,7 +31,7 @@ doc/library.md describes the frame, the pins, the timing and power views, the Ve
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

@@ -67,7 +67,7 @@ The Liberty files are written by `char/characterise.py` from the netlists of `si
 | lib/ectel_typ_1p20V_25C.lib | tt | 1.2 V, 25 C | mos_tt, res_typ, cap_typ |
 | lib/ectel_slow_1p08V_125C.lib | ss | 1.08 V, 125 C | mos_ss, res_wcs, cap_wcs |
 
-Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. `make interpolation` runs the characteriser's own transient for ectel_buf_1 at tt at the geometric midpoints of the grid, with and without those slews, and prints the largest error of every arc's delay and slew against linear interpolation of the committed typical tables. Its run on this commit (40 transients, 102 s on two workers) gave:
+Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. `make interpolation` runs the characteriser's own transient for ectel_buf_1 at tt at the geometric midpoints of the grid, with and without those slews, and prints the largest error of every arc's delay and slew against linear interpolation of the committed typical tables. Its run on this commit (40 transients) gave:
 
 | grid | midpoints | largest delay error | largest slew error |
 |---|---|---|---|
