@@ -124,8 +124,6 @@ foreach inst [$block getInsts] {
     assert code == 0, out
     assert "band 440 row 3780" in out
     counts = rails_per_master(out)
-    for master, rails in sorted(counts.items()):
-        print(master, sorted(rails))
     assert {"ectel_buf_1", "ectel_tapiso_1", "sg13g2_buf_1", "sg13g2_fill_1"} <= set(counts)
     for master, rails in counts.items():
         assert rails == ({3} if master.startswith("ectel_") else {2}), master
@@ -315,11 +313,15 @@ def kit_buffer(name):
     return f"set buffer [odb::dbInst_create $block {master} {name}]\n"
 
 
+def opened(variable, net):
+    """The block's net as a Tcl variable, taken out of dont_touch so that a case can change it."""
+    return f"set {variable} [$block findNet {net}]\n${variable} setDoNotTouch 0\n"
+
+
 def test_kit_buffer_on_a_rail_fails(tmp_path):
     body = (kit_buffer("planted")
-            + "set rail [$block findNet c0]\n"
-            "$rail setDoNotTouch 0\n"
-            "set moved [odb::dbNet_create $block planted_net]\n"
+            + opened("rail", "c0")
+            + "set moved [odb::dbNet_create $block planted_net]\n"
             "[[$block findInst chain1] findITerm A] disconnect\n"
             "[[$block findInst chain1] findITerm A] connect $moved\n"
             "[$buffer findITerm A] connect $rail\n"
@@ -331,9 +333,8 @@ def test_kit_buffer_on_a_rail_fails(tmp_path):
 
 def test_kit_input_alone_on_a_rail_fails(tmp_path):
     body = (kit_buffer("planted")
-            + "set rail [$block findNet c0]\n"
-            "$rail setDoNotTouch 0\n"
-            "[$buffer findITerm A] connect $rail\n"
+            + opened("rail", "c0")
+            + "[$buffer findITerm A] connect $rail\n"
             "ectel_check_drivers $block")
     out = refused(final(tmp_path, body), "planted/A (sg13g2_buf_1) is on TEL rail c0")
     assert "ectel: 1 TEL net faults" in out
@@ -343,9 +344,8 @@ def test_output_side_port_buffer_fails(tmp_path):
     # as buffer_ports without dont_touch: Y0 keeps chain3/Y and the buffer's
     # input, and a new net carries the buffer's output to the block pin (DR-33)
     body = (kit_buffer("planted")
-            + "set rail [$block findNet Y0]\n"
-            "$rail setDoNotTouch 0\n"
-            "set port [odb::dbNet_create $block planted_port]\n"
+            + opened("rail", "Y0")
+            + "set port [odb::dbNet_create $block planted_port]\n"
             "[$block findBTerm Y0] disconnect\n"
             "[$block findBTerm Y0] connect $port\n"
             "[$buffer findITerm A] connect $rail\n"
@@ -359,9 +359,8 @@ def test_output_side_port_buffer_fails(tmp_path):
 def test_kit_input_on_ck_passes(tmp_path):
     # the clock pins of kit registers may share CK with TEL cells (DR-39)
     body = (kit_buffer("planted")
-            + "set clock [$block findNet CK]\n"
-            "$clock setDoNotTouch 0\n"
-            "[$buffer findITerm A] connect $clock\n"
+            + opened("clock", "CK")
+            + "[$buffer findITerm A] connect $clock\n"
             "ectel_check_drivers $block")
     code, out = final(tmp_path, body)
     assert code == 0, out
@@ -369,9 +368,8 @@ def test_kit_input_on_ck_passes(tmp_path):
 
 def test_kit_output_on_ck_fails(tmp_path):
     body = (kit_buffer("planted")
-            + "set clock [$block findNet CK]\n"
-            "$clock setDoNotTouch 0\n"
-            "set leaf [odb::dbNet_create $block planted_leaf]\n"
+            + opened("clock", "CK")
+            + "set leaf [odb::dbNet_create $block planted_leaf]\n"
             "[[$block findInst chain0] findITerm CK] disconnect\n"
             "[[$block findInst chain0] findITerm CK] connect $leaf\n"
             "[$buffer findITerm A] connect $clock\n"
@@ -434,17 +432,15 @@ def test_encoder_plaintext_pin_is_not_judged(tmp_path):
 
 def test_kit_cell_on_vpw_fails(tmp_path):
     body = (kit_buffer("planted")
-            + "set vpw [$block findNet VPW]\n"
-            "$vpw setDoNotTouch 0\n"
-            "[$buffer findITerm A] connect $vpw\n"
+            + opened("vpw", "VPW")
+            + "[$buffer findITerm A] connect $vpw\n"
             "ectel_check_drivers $block")
     refused(final(tmp_path, body), "VPW reaches planted/A")
 
 
 def test_vpw_pin_on_another_net_fails(tmp_path):
-    body = ("set vpw [$block findNet VPW]\n"
-            "$vpw setDoNotTouch 0\n"
-            "set pin [[$block findInst fan0] findITerm VPW]\n"
+    body = (opened("vpw", "VPW")
+            + "set pin [[$block findInst fan0] findITerm VPW]\n"
             "$pin disconnect\n"
             "$pin connect [$block findNet VSS]\n"
             "ectel_check_drivers $block")
