@@ -3,11 +3,13 @@ PYTHON ?= python3
 CELLS := ectel_buf_1 ectel_tapiso_1
 FRAME := layout/frame.py layout/devices.py layout/schematic.py rules/table.py rules/sg13g2.toml
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
+KIT := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1 sg13g2_dfrbp_1
+KIT_NETLISTS := $(KIT:%=build/extracted/%.spice)
 LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
 CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/cells.toml
 BLOCK := build/block/results/ihp-sg13g2/ectel_core/base
 
-.PHONY: all gds lef lib views extract block abut tapcap signoff pytest test clean
+.PHONY: all gds lef lib views extract block abut tapcap quiet signoff pytest test clean
 
 all: gds lef
 
@@ -60,6 +62,13 @@ tapcap: extract
 	mkdir -p build/tapcap
 	cp $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/.spiceinit build/tapcap/
 	cd build/tapcap && PDK=ihp-sg13g2 ngspice -b ../../benches/tap_cap.sp | tee tap_cap.txt | grep tap_cap_ff
+
+# the kit cells beside which the quiet-neighbour report sets the TEL cells
+$(KIT_NETLISTS) &:
+	signoff extract signoff/ectel.toml $(KIT)
+
+quiet: $(NETLISTS) $(KIT_NETLISTS)
+	$(PYTHON) reports/quiet.py
 
 # the characteriser's transient at the grid's geometric midpoints, with and without the added slews
 .PHONY: interpolation

@@ -70,7 +70,7 @@ minor     a budget, a bound or the wording of the plan
      - A report that trusts port names passes a layout with VPW shorted to VSS.
      - major
      - reports/quiet.py reads the extracted netlist and fails when VPW is not a net of its own.
-     - Open: reports/quiet.py and the fault vpw_on_vss (library:report:quiet_neighbour, library:fault:vpw_on_vss).
+     - reports/quiet.py checks the extracted netlist before it simulates. The fault entry vpw_on_vss (Via1 from VPW to the VSS rail, netlist written by Magic alone) makes it fail in every ``signoff run``. tests/test_quiet.py::test_vpw_merged_into_vss_fails keeps the DR-10 case (port names kept, one NMOS bulk on VSS), VPW wired to VSS through a resistor and through resistance-extraction pieces, and VPW dropped from the ports; test_missing_netlist_fails and test_missing_kit_netlist_fails keep the missing netlists.
    * - DR-11
      - Every pair of successive values over loads, corners, samples and faults came to about 165 minutes on two cores.
      - minor
@@ -85,7 +85,7 @@ minor     a budget, a bound or the wording of the plan
      - With VPW held by an ideal source the tap bench sees no difference with or without the tap.
      - major
      - VPW is fed through a stated resistance with the isolbox junctions, and the tap's capacitors are sized from the charge budget.
-     - ``make tapcap`` (45.4 fF) and tests/test_tap.py. The bench tap_vpw is open (ectel:logic:ectel_tapiso_1/bench, ectel:spec:tap_bounce).
+     - The bench tap_vpw feeds VPW through 1 kOhm and adds the isolbox junctions at drawn size; ``signoff run`` gives 9.95 mV at tt and 10.32 mV at ss (tap_bounce met, stretch tap_bounce_low missed at ss). tests/test_tap_vpw.py::test_tap_holds_vpw: 20.40 mV without the tap, 0 with VPW held at the buffer; test_bounce_against_charge_sharing compares the step at 1 MOhm with charge over capacitance. ``make tapcap`` (45.4 fF) and tests/test_tap.py hold the tap's capacitance.
    * - DR-14
      - ned_pct of a combinational cell is met by construction, 200 times below its limit.
      - minor
@@ -230,7 +230,7 @@ minor     a budget, a bound or the wording of the plan
      - A window that ends at the slowest rail's midpoint cuts one value's edge in half, and trapezoidal integration rings by tens of nA.
      - major
      - The window ends at 90% of the slowest swing, currents are integrated with gear, and the report adds the bulk current.
-     - Open: reports/quiet.py (library:report:quiet_neighbour).
+     - reports/quiet.py and the bench quiet_buf_1 end the window at 90% of the latest swing, integrate with gear and report the bulk current. tests/test_quiet.py::test_window_ends_at_the_latest_rail_in_both_orders, and test_second_deck_refuses_a_window_cut_at_half_swing against tests/cases/second_quiet.sp. The AND, XOR and flip-flop join the report when drawn (library:report:quiet_neighbour).
    * - local delay cells
      - An encoder and a flip-flop on delay cells 10% apart move the sampling edge by more than a gate delay.
      - critical

@@ -20,9 +20,10 @@ The other cells of the library (AND, XOR, flip-flop, OR, drive 2, encoder, decod
 | Liberty | lib/ectel_typ_1p20V_25C.lib and lib/ectel_slow_1p08V_125C.lib, written by char/characterise.py |
 | rule table | rules/sg13g2.toml, generated from the kit's DRC rule values |
 | routed block | block/core, placed and routed by OpenROAD-flow-scripts into build/block |
-| benches | benches/CELL.sp with their post scripts, run on the extracted cells by `signoff run` for the specification's rows |
+| benches | benches/*.sp with their post scripts, run on the extracted cells by `signoff run` for the specification's rows |
+| quiet-neighbour report | reports/quiet.py, written to build/reports/quiet.md; reports/quiet.md is one run of it |
 
-doc/library.md describes the frame, the pins, the timing and power views, the Verilog models, the balance figures, the routed block and the sign-off of two-row cells. doc/design_review.rst lists each design-review finding with its severity and the test or run that covers it.
+doc/library.md describes the frame, the pins, the timing and power views, the Verilog models, the balance figures, the quiet-neighbour report, the tap bench, the layout faults, the routed block and the sign-off of two-row cells. doc/design_review.rst lists each design-review finding with its severity and the test or run that covers it.
 
 ## Use
 
@@ -31,7 +32,7 @@ doc/library.md describes the frame, the pins, the timing and power views, the Ve
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make quiet` writes the quiet-neighbour report of ectel_buf_1 beside sg13g2_buf_1, and2_1, xor2_1 and dfrbp_1, `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

@@ -189,6 +189,83 @@ The computed cycle charge counts the wiring, the gate oxide and the zero-bias ju
 
 tests/faults/widened_pulldown_buf_1.patch widens the true rail's stack (MN1 and MN2) from 0.74 to 1.11 um in the schematic and the layout generator. It is planted twice in signoff/ectel.toml. Against spread_buf_1 it is caught: the spread rises to 10.4% at tt and 12.5% at ss. Against ned_buf_1 it is not caught, because ned_pct stays at most 0.0019% (ss, 9.6 fF) while the cycle charge grows to 33.50 fC at tt. The pending row ectel:faults:widened_pulldown_ned_buf_1 keeps that miss. The widened layout breaks M1.b once beside the A contact, which the fault entries do not judge, since they run only the balance rows.
 
+## Quiet neighbour
+
+reports/quiet.py sets ectel_buf_1 beside sg13g2_buf_1, sg13g2_and2_1, sg13g2_xor2_1 and sg13g2_dfrbp_1 under the same drive and writes build/reports/quiet.md. It reads the netlists that `signoff extract` writes into build/extracted, for the kit cells too (`make quiet` extracts them first), and runs each cell at tt and ss on one ngspice thread a run, with one worker a core. Every cell has a supply and a bulk source of its own, and ideal 50 ps drivers. CK has a period of 4 ns and is high for 2 ns. TEL inputs rise 0.3 ns after CK (first wave) and 1 ns after it (second wave) and fall with CK, every value once from precharge after two warm-up cycles. Kit inputs change 0.3 ns after CK over every pair of successive values, and the register's D changes 3 ns after CLK, in the low phase. Each output drives one input of its own family's buffer, which has a supply of its own. The kit cells' NMOS bulks are moved from VSS to a port of their own in a copy of the netlist, so that their substrate current can be read apart from VSS. Currents are integrated with the gear method under the characteriser's tolerances, because the trapezoidal method rings by tens of nA in cycles where nothing switches.
+
+| figure | definition |
+|---|---|
+| peak_vdd_ua | largest current drawn from the cell's supply in a measured cycle |
+| peak_bulk_ua | largest magnitude of the NMOS bulk current, into VPW for a TEL cell and into the substrate for a kit cell |
+| q_cycle_fc | supply charge from one CK rise to the next, the largest over cycles |
+| cycle_spread_pct | (max - min) / max of q_cycle over cycles |
+| window_ps | from CK's half swing to the latest point, over all cycles, at which an output swing of the high phase reaches 90% |
+| q_outside_fc | supply charge of a cycle outside the window, the largest over cycles |
+| outside_spread_pct | (max - min) of q_outside over cycles, as a share of the largest q_cycle |
+| q_bulk_fc | half the integral of the bulk current's magnitude over a cycle, the largest over cycles |
+
+Before it simulates a TEL cell, the script reads the cell's extracted netlist. VPW and VSS must both be ports, no resistor, source or inductor may join them, and every NMOS bulk must lie on VPW, or the script fails with "VPW is not a net of its own". It also fails on a missing netlist, a line it cannot read, a run that stops early or writes a garbled or non-finite value, a CK edge that is not where the drive puts it, an output that crosses half the supply and never reaches 90%, and a missing figure.
+
+The bench quiet_buf_1 is the same run of ectel_buf_1 under `signoff run`. Its deck, benches/quiet_buf_1.sp, is written by `python3 reports/quiet.py --deck ectel_buf_1`, and tests/test_quiet.py holds the committed deck equal to it. The post step `python3 reports/quiet.py --post ectel_buf_1` prints the figures, and outside_spread_pct is judged by the stretch row enclosed_buf_1 (at most 0.1%).
+
+The figures below are those of reports/quiet.md, written by `python3 reports/quiet.py -o reports/quiet.md` on the commit that added it.
+
+| cell | corner | peak VDD current (uA) | peak bulk current (uA) | q_cycle (fC) | cycle spread (%) | window (ps) | q_outside (fC) | outside spread (%) | bulk charge (fC) |
+|---|---|---|---|---|---|---|---|---|---|
+| ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.003 | 1096 | 16.45 | 0.0205 | 2.555 |
+| ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.002 | 1146 | 14.99 | 0.0308 | 2.771 |
+| sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2243 | 0.270 |
+| sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.7918 | 0.297 |
+| sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 398 | 1.23 | 15.4298 | 0.347 |
+| sg13g2_and2_1 | ss | 145.0 | 17.78 | 7.20 | 115.572 | 449 | 1.15 | 15.9861 | 0.380 |
+| sg13g2_xor2_1 | tt | 288.4 | 37.16 | 12.61 | 118.462 | 435 | 0.98 | 7.7413 | 0.549 |
+| sg13g2_xor2_1 | ss | 229.1 | 26.59 | 11.19 | 114.844 | 504 | 0.93 | 8.2680 | 0.581 |
+| sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3279 | 1.650 |
+| sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.837 | 288 | 19.55 | 32.7047 | 1.736 |
+
+The TEL buffer draws the same 30.1 fC in every cycle to within 0.003% and spreads its charge outside the window by 0.02% at tt and 0.03% at ss. The spec check of `signoff run` gives 0.0205% (tt) and 0.0308% (ss) for enclosed_buf_1. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%, and by more where a falling input returns charge to the supply through the gate capacitance and the cycle's net charge is negative. sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
+
+The buffer's peak supply current is 2.3 times that of sg13g2_buf_1 at tt. It comes at the end of CK's fall, where both rails and every dynamic node charge at once. Its NMOS bulk current peaks at 80 uA into VPW, against 13 uA into the substrate for the kit buffer, since the pocket moves every NMOS junction's current onto VPW, and the taps must absorb it (see Tap bench).
+
+tests/test_quiet.py compares the report's figures of ectel_buf_1 at tt with tests/cases/second_quiet.sp, a deck written apart from the script that drives the buffer as balance_buf_1 does and measures with ngspice's own `.meas`. The comparison refuses the report's run with the supply and bulk currents doubled or reversed, and with the window cut at half swing.
+
+| figure | report | second deck | tolerance |
+|---|---|---|---|
+| peak VDD current | 361.6 uA | 361.5 uA | 2% |
+| peak bulk current | 80.46 uA | 80.41 uA | 2% |
+| q_cycle | 30.10 fC | 30.10 fC | 2% |
+| q_outside | 16.45 fC | 16.45 fC | 2% |
+| bulk charge | 2.555 fC | 2.555 fC | 2% |
+| window | 1096 ps | 1096 ps | 2% |
+
+## Tap bench
+
+The bench tap_vpw (benches/tap_vpw.sp) stands in for the logic check of ectel_tapiso_1. VPW enters at a block pin at 0 V through 1 kOhm, the resistance of about 400 um of Metal2 at the 2.535 Ohm/um of the flow platform's setRC.tcl. One ectel_tapiso_1 sits at the end of that feed, and 20 um of Metal2 (50.7 Ohm and 3.38 fF, in four RC sections) lead from it to one ectel_buf_1 that switches as in balance_buf_1. The buffer's load has an ideal VPW of its own, so only the buffer disturbs the net. Magic does not extract the pocket's junctions, so the bench adds the kit's isolbox parts at drawn size for both pockets: dpwdnw between VPW and VDD, with the p-well inside the ring, and ddnwpsub between VDD and the substrate, with the nBuLay box. The deck prints vpw_bounce_mv, the largest magnitude of VPW at the buffer over two measured cycles, and the charge into the buffer's VPW at each edge.
+
+| pocket | p-well (um) | aw (um2) | pw (um) | nBuLay (um) | ab (um2) | pb (um) |
+|---|---|---|---|---|---|---|
+| ectel_tapiso_1, 16 sites | 4.66 x 3.50 | 16.31 | 16.32 | 5.90 x 8.34 | 49.21 | 28.48 |
+| ectel_buf_1, 15 sites | 4.18 x 3.50 | 14.63 | 15.36 | 5.42 x 8.34 | 45.20 | 27.52 |
+
+| row | limit | tt | ss | state |
+|---|---|---|---|---|
+| tap_bounce | at most 50 mV | 9.95 mV | 10.32 mV | met |
+| tap_bounce_low, stretch | at most 10 mV | 9.95 mV | 10.32 mV | met at tt, missed at ss |
+
+These are the spec figures of `signoff run` (2 values from 9.9488 to 10.325 mV). The largest excursion comes at the precharge edge, where VPW first swings by about -5.9 mV and then by +9.9 mV at tt. The net charge into the buffer's VPW is 0.14 to 0.26 fC an edge at tt, below the 0.4 fC from which the tap was sized.
+
+tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the tap the disturbance is 20.40 mV, 2.05 times the 9.95 mV with it, and with VPW held by an ideal source at the buffer it is 0. A run of a copy with a feed of 1 mOhm, the bench that DR-13 found wanting, gave 3.72 mV with and without the tap. The drawn sizes in the deck are held equal to those computed from layout/frame.py. As a hand calculation, the feed is opened to 1 MOhm and the step of VPW over the CK rise (3.145 mV) is compared with the charge that leaves the buffer's VPW over the same 0.3 ns with VPW held (0.2608 fC) over the VPW capacitance from small-signal runs at 1 MHz: 0.2608 fC / 82.69 fF = 3.154 mV, within the test's 5%. The capacitance is that of the tap (45.46 fF), the buffer (4.33 fF), the two pocket junctions (15.49 and 14.03 fF) and the wire (3.38 fF). The simulated junction capacitances agree within 1% with the kit model's area and sidewall terms at the drawn size.
+
+## Layout faults
+
+| fault entry | patch | planted in | caught by, in `signoff run` |
+|---|---|---|---|
+| vpw_on_vss | tests/faults/vpw_on_vss.patch | a Via1 joins ectel_buf_1's VPW strip to the VSS rail where the strip crosses it | reports/quiet.py: "ectel_buf_1: VPW is not a net of its own: the netlist has no port VPW" |
+| isolation_removed | tests/faults/isolation_removed.patch | the generator of ectel_buf_1 drops the nBuLay that the frame draws | lvs: "the ports VSS and VPW are shorted (that net is the substrate's)" |
+| rails_swapped_a | tests/faults/rails_swapped_a.patch | A and A_N exchanged in the layout of ectel_buf_1 | lvs: "nets wired differently in the layout ... in the schematic: x, x_n" |
+
+`signoff extract` writes no netlist for a layout that fails its match, so the build of vpw_on_vss writes the shorted netlist with Magic alone (tests/faults/magic_extract.tcl). Magic then drops VPW from the ports. tests/test_quiet.py keeps that netlist as a case, beside the case of DR-10, in which the port names are kept and an NMOS bulk lies on VSS, and cases of VPW wired to VSS by a resistor.
+
 ## Routed block
 
 block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files.
