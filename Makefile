@@ -83,7 +83,8 @@ signoff: all
 	set -o pipefail; signoff run signoff/ectel.toml | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-pytest:
+# tests/test_tap.py reads the capacitance that tapcap writes
+pytest: tapcap
 	$(PYTHON) -m pytest -q tests
 
 test:

@@ -537,7 +537,7 @@ def main(argv=None):
         if unknown:
             raise QuietError(f"no bench for cells {unknown}")
         jobs = [(CELLS[name], corner) for name in args.cells for corner in args.corners]
-        with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
+        with ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
             futures = {(cell.name, corner): pool.submit(simulate, cell, corner, args.netlists,
                                                         args.runs / f"{cell.name}_{corner}")
                        for cell, corner in jobs}
