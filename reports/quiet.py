@@ -28,6 +28,10 @@ DATA = "quiet.txt"
 LOAD_NETLIST = "sg13g2_buf_1"
 
 
+# the kit's resistors join nets as a wire does
+RESISTORS = {"rsil", "rppd", "rhigh"}
+
+
 class QuietError(ValueError):
     pass
 
@@ -99,7 +103,9 @@ def read_subckt(path, name):
         if head == ".ends":
             return body
         nodes = [word for word in words[1:] if "=" not in word]
-        if head[0] == "x" and len(nodes) >= 2:
+        if head[0] == "x" and len(nodes) >= 2 and nodes[-1] in RESISTORS:
+            body.wires.append((words[0], nodes[0], nodes[1]))
+        elif head[0] == "x" and len(nodes) >= 2:
             body.devices.append((words[0], nodes[:-1], nodes[-1]))
         elif head[0] in "rvl" and len(nodes) >= 2:
             body.wires.append((words[0], nodes[0], nodes[1]))
@@ -111,7 +117,7 @@ def read_subckt(path, name):
 
 
 def joined(subckt):
-    """Group finder over the nets that R, V and L elements join."""
+    """Group finder over the nets that resistors, sources and inductors join."""
     group = {}
 
     def find(net):

@@ -29,6 +29,7 @@ def test_pocket_netlist_passes():
     ("quiet_bulk_on_vss.spice", "the bulk of X1 is on VSS"),
     ("quiet_vpw_wired.spice", "it is wired to VSS"),
     ("quiet_vpw_wired_rc.spice", "it is wired to VSS"),
+    ("quiet_vpw_rsil.spice", "it is wired to VSS"),
 ])
 def test_vpw_merged_into_vss_fails(case, says):
     with pytest.raises(quiet.QuietError, match="VPW is not a net of its own") as error:

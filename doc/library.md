@@ -223,7 +223,7 @@ The figures below are those of reports/quiet.md, written by `python3 reports/qui
 | sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3279 | 1.650 |
 | sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.837 | 288 | 19.55 | 32.7047 | 1.736 |
 
-The TEL buffer draws the same 30.1 fC in every cycle to within 0.003% and spreads its charge outside the window by 0.02% at tt and 0.03% at ss. The spec check of `signoff run` gives 0.0205% (tt) and 0.0308% (ss) for enclosed_buf_1. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%, and by more where a falling input returns charge to the supply through the gate capacitance and the cycle's net charge is negative. sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
+The TEL buffer draws the same 30.1 fC in every cycle to within 0.003% and spreads its charge outside the window by 0.02% at tt and 0.03% at ss. The spec check of `signoff run` gives 0.0205% (tt) and 0.0308% (ss) for enclosed_buf_1. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%. The spread passes 100% where an input edge couples charge back into the supply through the gate capacitance while the output holds, and the cycle's net charge is negative (-1.30 fC in sg13g2_and2_1 when B alone rises from 00 at tt). sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
 
 The buffer's peak supply current is 2.3 times that of sg13g2_buf_1 at tt. It comes at the end of CK's fall, where both rails and every dynamic node charge at once. Its NMOS bulk current peaks at 80 uA into VPW, against 13 uA into the substrate for the kit buffer, since the pocket moves every NMOS junction's current onto VPW, and the taps must absorb it (see Tap bench).
 
@@ -252,7 +252,7 @@ The bench tap_vpw (benches/tap_vpw.sp) stands in for the logic check of ectel_ta
 | tap_bounce | at most 50 mV | 9.95 mV | 10.32 mV | met |
 | tap_bounce_low, stretch | at most 10 mV | 9.95 mV | 10.32 mV | met at tt, missed at ss |
 
-These are the spec figures of `signoff run` (2 values from 9.9488 to 10.325 mV). The largest excursion comes at the precharge edge, where VPW first swings by about -5.9 mV and then by +9.9 mV at tt. The net charge into the buffer's VPW is 0.14 to 0.26 fC an edge at tt, below the 0.4 fC from which the tap was sized.
+These are the spec figures of `signoff run` (2 values from 9.9488 to 10.325 mV). The miss of the stretch row stands in signoff/pending as library:stretch:tap_bounce_low, as do those of mf_buf_1 and energy_buf_1. The largest excursion comes at the precharge edge, where VPW first swings by about -5.9 mV and then by +9.9 mV at tt. The net charge into the buffer's VPW is 0.14 to 0.26 fC an edge at tt, below the 0.4 fC from which the tap was sized.
 
 tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the tap the disturbance is 20.40 mV, 2.05 times the 9.95 mV with it, and with VPW held by an ideal source at the buffer it is 0. A run of a copy with a feed of 1 mOhm, the bench that DR-13 found wanting, gave 3.72 mV with and without the tap. The drawn sizes in the deck are held equal to those computed from layout/frame.py. As a hand calculation, the feed is opened to 1 MOhm and the step of VPW over the CK rise (3.145 mV) is compared with the charge that leaves the buffer's VPW over the same 0.3 ns with VPW held (0.2608 fC) over the VPW capacitance from small-signal runs at 1 MHz: 0.2608 fC / 82.69 fF = 3.154 mV, within the test's 5%. The capacitance is that of the tap (45.46 fF), the buffer (4.33 fF), the two pocket junctions (15.49 and 14.03 fF) and the wire (3.38 fF). The simulated junction capacitances agree within 1% with the kit model's area and sidewall terms at the drawn size.
 
