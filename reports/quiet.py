@@ -11,6 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 
+import measure  # noqa: E402
 import spice  # noqa: E402
 
 # drive of every cell, as in benches/balance_buf_1.sp
@@ -309,18 +310,11 @@ def deck(cell, ports, load_ports):
 # figures
 
 def crossing(time, wave, level, start, end, rising):
-    """The first time in [start, end] at which wave crosses level in the given sense."""
-    for i in range(1, len(time)):
-        if time[i] < start:
-            continue
-        if time[i - 1] > end:
-            break
-        a, b = wave[i - 1] - level, wave[i] - level
-        if (a < 0 <= b) if rising else (a > 0 >= b):
-            moment = time[i - 1] + (time[i] - time[i - 1]) * a / (a - b)
-            if start <= moment <= end:
-                return moment
-    return None
+    """measure.crossing, or None where the wave does not cross."""
+    try:
+        return measure.crossing(time, wave, level, start, end, rising)
+    except measure.MeasureError:
+        return None
 
 
 def completion(time, wave, vdd, start, end):
@@ -344,30 +338,6 @@ def completion(time, wave, vdd, start, end):
     return moment
 
 
-def cumulative(time, wave):
-    total, out = 0.0, [0.0]
-    for i in range(1, len(time)):
-        total += (wave[i] + wave[i - 1]) / 2 * (time[i] - time[i - 1])
-        out.append(total)
-    return out
-
-
-def at(time, values, moment):
-    """values interpolated at moment."""
-    if not time[0] <= moment <= time[-1]:
-        raise QuietError(f"{moment * 1e9:.3f} ns lies outside the run")
-    low, high = 0, len(time) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if time[middle] <= moment:
-            low = middle
-        else:
-            high = middle
-    span = time[high] - time[low]
-    share = (moment - time[low]) / span if span else 0.0
-    return values[low] + (values[high] - values[low]) * share
-
-
 def clock_rise(time, clock, vdd, nominal, label):
     moment = crossing(time, clock, vdd / 2, nominal, nominal + 2 * RAMP, True)
     if moment is None:
@@ -380,9 +350,8 @@ def figures(columns, cell, vdd):
     time = columns["time"]
     supply = [-current for current in columns["i(vdut)"]]
     bulk = columns["i(vbulk)"]
+    moved = [abs(current) for current in bulk]
     outputs = [columns[f"v({output.lower()})"] for output in cell.outputs]
-    charge = cumulative(time, supply)
-    moved = cumulative(time, [abs(current) for current in bulk])
 
     cycles = {}
     for index, label in labels(cell).items():
@@ -393,8 +362,8 @@ def figures(columns, cell, vdd):
         cycles[label] = {
             "start": start, "end": end,
             "done": max(done) - start if done else None,
-            "q_cycle": at(time, charge, end) - at(time, charge, start),
-            "q_bulk": (at(time, moved, end) - at(time, moved, start)) / 2,
+            "q_cycle": measure.integral(time, supply, start, end),
+            "q_bulk": measure.integral(time, moved, start, end) / 2,
             "peak_supply": max(c for t, c in zip(time, supply) if start <= t <= end),
             "peak_bulk": max(abs(c) for t, c in zip(time, bulk) if start <= t <= end),
         }
@@ -404,8 +373,7 @@ def figures(columns, cell, vdd):
         raise QuietError("no output swings in any measured cycle")
     window = max(windows)
     for cycle in cycles.values():
-        inside = at(time, charge, cycle["start"] + window) - at(time, charge, cycle["start"])
-        cycle["q_outside"] = cycle["q_cycle"] - inside
+        cycle["q_outside"] = measure.integral(time, supply, cycle["start"] + window, cycle["end"])
 
     q_cycle = [cycle["q_cycle"] for cycle in cycles.values()]
     q_outside = [cycle["q_outside"] for cycle in cycles.values()]

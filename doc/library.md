@@ -208,22 +208,22 @@ Before it simulates a TEL cell, the script reads the cell's extracted netlist. V
 
 The bench quiet_buf_1 is the same run of ectel_buf_1 under `signoff run`. Its deck, benches/quiet_buf_1.sp, is written by `python3 reports/quiet.py --deck ectel_buf_1`, and tests/test_quiet.py holds the committed deck equal to it. The post step `python3 reports/quiet.py --post ectel_buf_1` prints the figures, and outside_spread_pct is judged by the stretch row enclosed_buf_1 (at most 0.1%).
 
-The figures below are those of reports/quiet.md, written by `python3 reports/quiet.py -o reports/quiet.md` on the commit that added it.
+The figures below are those of reports/quiet.md, written by `python3 reports/quiet.py -o reports/quiet.md` on the commit that last changed it.
 
 | cell | corner | peak VDD current (uA) | peak bulk current (uA) | q_cycle (fC) | cycle spread (%) | window (ps) | q_outside (fC) | outside spread (%) | bulk charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|
-| ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.003 | 1096 | 16.45 | 0.0205 | 2.555 |
-| ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.002 | 1146 | 14.99 | 0.0308 | 2.771 |
-| sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2243 | 0.270 |
-| sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.7918 | 0.297 |
-| sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 398 | 1.23 | 15.4298 | 0.347 |
-| sg13g2_and2_1 | ss | 145.0 | 17.78 | 7.20 | 115.572 | 449 | 1.15 | 15.9861 | 0.380 |
-| sg13g2_xor2_1 | tt | 288.4 | 37.16 | 12.61 | 118.462 | 435 | 0.98 | 7.7413 | 0.549 |
-| sg13g2_xor2_1 | ss | 229.1 | 26.59 | 11.19 | 114.844 | 504 | 0.93 | 8.2680 | 0.581 |
-| sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3279 | 1.650 |
-| sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.837 | 288 | 19.55 | 32.7047 | 1.736 |
+| ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.002 | 1096 | 16.45 | 0.0274 | 2.555 |
+| ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.004 | 1146 | 14.99 | 0.0283 | 2.771 |
+| sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2117 | 0.270 |
+| sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.7761 | 0.297 |
+| sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 398 | 1.23 | 15.4007 | 0.347 |
+| sg13g2_and2_1 | ss | 145.0 | 17.78 | 7.20 | 115.572 | 449 | 1.15 | 15.9584 | 0.380 |
+| sg13g2_xor2_1 | tt | 288.4 | 37.16 | 12.61 | 118.462 | 435 | 0.98 | 7.7378 | 0.549 |
+| sg13g2_xor2_1 | ss | 229.1 | 26.59 | 11.19 | 114.844 | 504 | 0.93 | 8.2656 | 0.581 |
+| sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3251 | 1.650 |
+| sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.838 | 288 | 19.55 | 32.7035 | 1.736 |
 
-The TEL buffer draws the same 30.1 fC in every cycle to within 0.003% and spreads its charge outside the window by 0.02% at tt and 0.03% at ss. The spec check of `signoff run` gives 0.0205% (tt) and 0.0308% (ss) for enclosed_buf_1. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%. The spread passes 100% where an input edge couples charge back into the supply through the gate capacitance while the output holds, and the cycle's net charge is negative (-1.30 fC in sg13g2_and2_1 when B alone rises from 00 at tt). sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
+The TEL buffer draws the same 30.1 fC in every cycle to within 0.004% and spreads its charge outside the window by 0.027% at tt and 0.028% at ss, which `signoff sim signoff/ectel.toml quiet_buf_1` also gives for enclosed_buf_1 (0.0274% and 0.0283%). These spreads are about 0.008 fC, at the resolution of the integration. Integrating the same run through a linear interpolation of the running charge, in place of the trapezoidal integral of char/measure.py, gave 0.0205% and 0.0308%. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%. The spread passes 100% where an input edge couples charge back into the supply through the gate capacitance while the output holds, and the cycle's net charge is negative (-1.30 fC in sg13g2_and2_1 when B alone rises from 00 at tt). sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
 
 The buffer's peak supply current is 2.3 times that of sg13g2_buf_1 at tt. It comes at the end of CK's fall, where both rails and every dynamic node charge at once. Its NMOS bulk current peaks at 80 uA into VPW, against 13 uA into the substrate for the kit buffer, since the pocket moves every NMOS junction's current onto VPW, and the taps must absorb it (see Tap bench).
 
