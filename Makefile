@@ -1,6 +1,6 @@
 SHELL := bash
 PYTHON ?= python3
-CELLS := ectel_buf_1 ectel_tapiso_1
+CELLS := ectel_buf_1 ectel_and2_1 ectel_xor2_1 ectel_tapiso_1
 FRAME := layout/frame.py layout/devices.py layout/schematic.py rules/table.py rules/sg13g2.toml
 NETLISTS := $(CELLS:%=build/extracted/%.spice)
 KIT := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1 sg13g2_dfrbp_1
@@ -9,7 +9,7 @@ LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
 CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/cells.toml
 BLOCK := build/block/results/ihp-sg13g2/ectel_core/base
 
-.PHONY: all gds lef lib views extract block abut tapcap quiet signoff pytest test clean
+.PHONY: all gds lef lib views extract block abut tapcap quiet firstwave signoff pytest test clean
 
 all: gds lef
 
@@ -69,6 +69,10 @@ $(KIT_NETLISTS) &:
 
 quiet: $(NETLISTS) $(KIT_NETLISTS)
 	$(PYTHON) reports/quiet.py
+
+# every value of the two-input cells in both orders of arrival
+firstwave: $(NETLISTS)
+	$(PYTHON) reports/first_wave.py
 
 # the characteriser's transient at the grid's geometric midpoints, with and without the added slews
 .PHONY: interpolation

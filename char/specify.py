@@ -137,7 +137,11 @@ def set_limit(text, module, value):
 
 
 def model(text, cell, typical, source, limit):
-    """A cell's model with the typical delays and the overlap limit, or None for a cell without arcs."""
+    """A cell's model with the typical delays and the overlap limit, or None for a cell without arcs.
+
+    A cell that the Liberty does not hold yet keeps no specify block and gets the limit alone."""
+    if not typical.find("cell", cell):
+        return set_limit(rewrite(text, cell, ""), cell, limit).replace("\n\n\nendmodule", "\nendmodule")
     i, j = point(typical)
     arcs = delays(typical, cell, i, j)
     if not arcs:
@@ -171,6 +175,8 @@ def main():
         print(f"{out}: no arcs, copied")
         return
     out.write_text(text)
+    if not typical.find("cell", source.stem):
+        print(f"{out}: {source.stem} is not in {args.lib}, so the model has no specify block")
     print(f"{out}: overlap_limit {limit:.3f} ns from {cell} {CLOCK} to {pin} fall {fall:.4f} ns "
           f"+ skew {CK_SKEW_NS:g} + margin {MARGIN_NS:g}")
 

@@ -25,7 +25,7 @@ minor     a budget, a bound or the wording of the plan
      - A single-row pocket lies 0.93 from the N+Activ of kit fill, tie and flip-flop cells across the shared VSS edge (NBL.e).
      - critical
      - Two-row frame with VDD at both edges and the pocket around the middle VSS rail.
-     - ``make abut`` places both cells in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ, and 0.995 with the pocket one grid step wider. The deck's NBL.e misses that step beside kit logic cells (test_deck_catches_nbulay_near_kit, strict xfail, and the row library:tool:nbl_e_beside_kit_nmos).
+     - ``make abut`` places every TEL cell in every flip between sg13g2_fill_1, fill_2, tiehi, tielo, nand2_1, nand2b_2, xor2_1, dfrbp_1 and dfrbpq_1, and the kit deck reports no violation. tests/test_frame.py::test_nbulay_to_kit_nactiv measures 1.0 from the pocket to the nearest kit N+Activ, and 0.995 with the pocket one grid step wider. The deck's NBL.e misses that step beside kit logic cells (test_deck_catches_nbulay_near_kit, strict xfail, and the row library:tool:nbl_e_beside_kit_nmos).
    * - DR-2
      - Pockets of cells that share a rail come closer than NBL.b and NBL.c allow when the cells are offset.
      - critical
@@ -40,7 +40,7 @@ minor     a budget, a bound or the wording of the plan
      - The logic check and the precharge arcs drive a data rail high while CK is low, where the footless stack fights its precharge.
      - major
      - Each cell states its input rule, precharge arcs are taken with the data rails falling at the CK edge, and the Verilog gives X for an overlap that lasts.
-     - signoff/ectel.toml gives ectel_buf_1 ``vectors`` that keep the data rails low while CK is low, and the logic check passes at tt and ss. char/tel.py lowers every data rail at the CK fall, and the arcs check re-simulates CK falling to Y and Y_N. tests/test_models.py covers the X of a lasting overlap (DR-29).
+     - signoff/ectel.toml gives ectel_buf_1, ectel_and2_1 and ectel_xor2_1 ``vectors`` that keep the data rails low while CK is low, and the logic check passes at tt and ss. char/tel.py lowers every data rail at the CK fall, and the arcs check re-simulates CK falling to Y and Y_N. tests/test_models.py covers the X of a lasting overlap (DR-29).
    * - DR-5
      - A Metal2 track offset of 0.24 leaves 189 of 283 kit signal pins without an on-track Via1.
      - major
@@ -50,7 +50,7 @@ minor     a budget, a bound or the wording of the plan
      - A widened pull-down leaves the per-cycle charge of a combinational cell far inside its ned limit.
      - major
      - A locked row on the spread of first-rail delay, and the fault planted against both rows.
-     - The faults check of ``signoff run`` catches tests/faults/widened_pulldown_buf_1.patch through spread_buf_1 and not through ned_buf_1, a listed miss (ectel:faults:widened_pulldown_ned_buf_1). The other cells' entries are open with their cells.
+     - The faults check of ``signoff run`` catches tests/faults/widened_pulldown_buf_1.patch through spread_buf_1 and not through ned_buf_1, a listed miss (ectel:faults:widened_pulldown_ned_buf_1). The entries of ectel_and2_1 and ectel_xor2_1 are open until their balance benches exist (library:fault rows), and those of ectel_dff_1 until it is drawn.
    * - DR-7
      - The mismatch-factor rows sat exactly on their bound, and the measured load gives about 3.3.
      - minor
@@ -135,7 +135,7 @@ minor     a budget, a bound or the wording of the plan
      - The plan's Y_N = CK·(A_N + B_N) rises on A_N alone, which the cell never does.
      - major
      - Functions are written as the networks are, in the table, the Verilog and the Liberty.
-     - Open: ectel_and2_1 (library:cell:ectel_and2_1).
+     - verilog/ectel_and2_1.v writes Y_N = CK & (A_N & (B | B_N) | A & B_N). The logic check of ``signoff run`` drives ectel_and2_1 and ectel_xor2_1 through every value in both orders of arrival at tt and ss, so it sees both rails low while one pair has a value. tests/test_models.py runs the same sequence on the models in Icarus, and test_simplified_false_rail_of_the_and_evaluates_early plants CK & (A_N | B_N), which the bench refuses. ``make firstwave`` runs the extracted cells and fails if a rail passes 10% of the supply before its function is complete. The Liberty of both cells is open (its rows in signoff/pending).
    * - DR-24
      - In a chain the data rails fall one driver precharge delay after CK, and the footless stack draws charge against its precharge until then.
      - major
@@ -160,7 +160,7 @@ minor     a budget, a bound or the wording of the plan
      - The schematic AND drew 4.98 fC between CK and CKD for A = 0 and 4.49 fC for A = 1.
      - major
      - Reported as the cell's enclosed figure, and the AND's false-rail stacks are sized for equal fall rates.
-     - Open: ectel_and2_1 and reports/quiet.py (ectel:spec stretch row enclosed_and2_1).
+     - cells/ectel_and2_1.cdl gives each product term a stack node of its own and narrows MN2 and MN7, so that the first-wave delays of all four values agree within 2% in each order of arrival after extraction (reports/first_wave.md). The enclosed figure is open until the AND joins reports/quiet.py (library:report:quiet_neighbour).
    * - DR-29
      - The model gave X at every precharge of a chain of buffers sharing CK.
      - major

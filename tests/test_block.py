@@ -152,17 +152,17 @@ foreach swire [[$block findNet {net}] getSWires] {{
 
 
 def test_vss_followpin_cut_under_two_buffers_fails(tmp_path):
-    # chain2 and chain3 abut in the row at 22680, their VSS rail at 26460 (DR-34)
-    body = cut_followpin("VSS", 26460, [(72960, 87360)]) + "ectel_check_rails $block"
-    out = refused(final(tmp_path, body), "chain2/VSS at 72960 26240 80160 26680 lies on no VSS followpin")
-    assert "chain3/VSS at 80160 26240 87360 26680 lies on no VSS followpin" in out
+    # fan1 and fan2 abut in the row at 22680, their VSS rail at 26460 (DR-34)
+    body = cut_followpin("VSS", 26460, [(71520, 85920)]) + "ectel_check_rails $block"
+    out = refused(final(tmp_path, body), "fan1/VSS at 71520 26240 78720 26680 lies on no VSS followpin")
+    assert "fan2/VSS at 78720 26240 85920 26680 lies on no VSS followpin" in out
     assert "ectel: 2 rail faults" in out
 
 
 def test_vss_followpin_cut_under_part_of_a_buffer_fails(tmp_path):
-    # chain2 spans 72960 to 80160; its rail still overlaps the followpin on both sides
+    # fan1 spans 71520 to 78720; its rail still overlaps the followpin on both sides
     body = cut_followpin("VSS", 26460, [(74000, 76000)]) + "ectel_check_rails $block"
-    out = refused(final(tmp_path, body), "chain2/VSS at 72960 26240 80160 26680 has no VSS followpin from 74000")
+    out = refused(final(tmp_path, body), "fan1/VSS at 71520 26240 78720 26680 has no VSS followpin from 74000")
     assert "ectel: 1 rail faults" in out
 
 
@@ -294,7 +294,7 @@ def test_block_without_rows_fails(tmp_path):
 def test_tel_nets_of_the_routed_block(tmp_path):
     code, out = final(tmp_path, "ectel_check_drivers $block")
     assert code == 0, out
-    assert "no kit pin on 20 TEL rails or 1 bias nets, no kit output on 1 clock nets" in out
+    assert "no kit pin on 24 TEL rails or 1 bias nets, no kit output on 1 clock nets" in out
 
 
 def test_tel_nets_are_dont_touch(tmp_path):
@@ -426,7 +426,7 @@ def test_encoder_plaintext_pin_is_not_judged(tmp_path):
             "[$buffer findITerm A] connect $rail\n"
             "ectel_check_drivers $block")
     out = refused(final(tmp_path, body), "planted/A (sg13g2_buf_1) is on TEL rail planted_rail")
-    assert "no kit pin on 20 TEL rails" in out
+    assert "no kit pin on 24 TEL rails" in out
     assert "ectel: 1 TEL net faults" in out
 
 
@@ -581,7 +581,7 @@ def test_port_buffers_without_dont_touch_fail(tmp_path):
     assert "ectel_tap_0/VPW is not on net VPW" in out
     # every TEL output pin reaches its port through a kit buffer, Q through one not judged
     outputs = re.findall(r"(output\d+)/A \(sg13g2_buf_1\) is on TEL rail", out)
-    assert len(set(outputs)) == 8, out
+    assert len(set(outputs)) == 12, out
     assert "output9" not in out
     assert re.search(r"input\d+/X \(sg13g2_buf_1\) drives TEL clock", out)
 

@@ -268,6 +268,18 @@ def test_command_fails_on_a_missing_slow_liberty(tmp_path):
     assert not out.exists()
 
 
+def test_cell_not_in_the_liberty_gets_the_limit_and_no_specify_block(tmp_path):
+    model = tmp_path / "ectel_and2_1.v"
+    text = (ROOT / "verilog" / "ectel_and2_1.v").read_text()
+    model.write_text(re.sub(r"overlap_limit = [0-9.]+;", "overlap_limit = 9.999;", text))
+    result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
+    assert result.returncode == 0, result.stderr
+    assert "ectel_typ_1p20V_25C.lib, so the model has no specify block" in result.stdout
+    written = out.read_text()
+    assert "  parameter overlap_limit = 0.204;\n" in written
+    assert "  specify\n" not in written and written.endswith("\nendmodule\n")
+
+
 def test_model_without_the_limit_parameter_raises():
     text = (CASES / "char_probe.v").read_text()
     with pytest.raises(ValueError, match="0 overlap_limit parameters"):

@@ -10,15 +10,18 @@ sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "rules"))
 
 import abut  # noqa: E402
+import ectel_and2_1  # noqa: E402
 import ectel_buf_1  # noqa: E402
 import ectel_tapiso_1  # noqa: E402
+import ectel_xor2_1  # noqa: E402
 import frame  # noqa: E402
 import schematic  # noqa: E402
 import table  # noqa: E402
 
 LAYERS = {"Activ": (1, 0), "pSD": (14, 0), "NWell": (31, 0), "nBuLay": (32, 0),
           "prBoundary": (189, 4)}
-CELLS = {"ectel_buf_1": (ectel_buf_1, 7.20), "ectel_tapiso_1": (ectel_tapiso_1, 7.68)}
+CELLS = {"ectel_buf_1": (ectel_buf_1, 7.20), "ectel_and2_1": (ectel_and2_1, 7.68),
+         "ectel_xor2_1": (ectel_xor2_1, 8.16), "ectel_tapiso_1": (ectel_tapiso_1, 7.68)}
 WIDTHS = [width for _, width in CELLS.values()]
 STEP = table.rule("grid")
 
@@ -60,14 +63,14 @@ def pocket_activ(layers, shape):
 
 
 def shifted(monkeypatch, change):
-    """Frame with one number moved after it is derived, used by both placement scripts."""
+    """Frame with one number moved after it is derived, used by every placement script."""
 
     class Shifted(frame.Frame):
         def __init__(self, width):
             super().__init__(width)
             change(self)
 
-    for module in (ectel_buf_1, ectel_tapiso_1):
+    for module, _ in CELLS.values():
         monkeypatch.setattr(module, "Frame", Shifted)
     return Shifted
 

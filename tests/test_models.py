@@ -99,3 +99,58 @@ def test_model_without_x_fails_the_behaviour_bench(tmp_path):
     quiet = planted(tmp_path, "assign Y = overlap & !CK ? 1'bx : CK & A;", "assign Y = CK & A;")
     out = simulate(tmp_path, quiet, "tb_ectel_buf_1.v", "tb")
     assert not re.search(r"^0 errors$", out, re.M) and "mismatch" in out, out
+
+
+# two-input cells: every value in both orders of arrival, and a rail held past the limit
+GATES = {"ectel_and2_1": 0, "ectel_xor2_1": 1}
+
+
+def gate(tmp_path, name, model=None):
+    model = model or ROOT / "verilog" / f"{name}.v"
+    binary = tmp_path / f"{name}.vvp"
+    subprocess.run(["iverilog", "-gspecify", f"-DCELL={name}", "-s", "tb_gate2",
+                    f"-Ptb_gate2.XOR={GATES[name]}", f"-Ptb_gate2.LIMIT={limit()}", "-o", str(binary),
+                    str(model), str(CASES / "tb_ectel_gate2.v")], check=True, capture_output=True, text=True)
+    out = subprocess.run(["vvp", "-n", str(binary)], check=True, capture_output=True, text=True).stdout
+    errors = re.findall(r"^(\d+) errors$", out, re.M)
+    assert len(errors) == 1, out
+    return int(errors[0]), out
+
+
+def planted_gate(tmp_path, name, old, new):
+    text = (ROOT / "verilog" / f"{name}.v").read_text()
+    assert text.count(old) == 1, f"{old!r} is not in the model of {name} once"
+    copy = tmp_path / f"{name}.v"
+    copy.write_text(text.replace(old, new))
+    return copy
+
+
+@pytest.mark.parametrize("name", list(GATES))
+def test_gate_holds_both_rails_low_until_both_pairs_arrive(tmp_path, name):
+    errors, out = gate(tmp_path, name)
+    assert errors == 0, out
+
+
+@pytest.mark.parametrize("name", list(GATES))
+def test_gate_limits_follow_the_library(name):
+    text = (ROOT / "verilog" / f"{name}.v").read_text()
+    assert re.findall(r"parameter overlap_limit = ([0-9.]+);", text) == [f"{limit():.3f}"]
+
+
+def test_simplified_false_rail_of_the_and_evaluates_early(tmp_path):
+    simplified = planted_gate(tmp_path, "ectel_and2_1", "CK & (A_N & (B | B_N) | A & B_N)", "CK & (A_N | B_N)")
+    errors, out = gate(tmp_path, "ectel_and2_1", simplified)
+    assert errors > 0 and "after one pair" in out, out
+
+
+def test_xor_with_rails_swapped_fails(tmp_path):
+    swapped = planted_gate(tmp_path, "ectel_xor2_1", "CK & (A & B_N | A_N & B)", "CK & (A & B | A_N & B_N)")
+    errors, out = gate(tmp_path, "ectel_xor2_1", swapped)
+    assert errors > 0 and "after first wave" in out, out
+
+
+def test_gate_without_x_fails(tmp_path):
+    quiet = planted_gate(tmp_path, "ectel_and2_1", "assign Y = overlap & !CK ? 1'bx : CK & A & B;",
+                         "assign Y = CK & A & B;")
+    errors, out = gate(tmp_path, "ectel_and2_1", quiet)
+    assert errors > 0 and "past the limit" in out, out

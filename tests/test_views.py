@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 
 import tracks  # noqa: E402
 
-CELLS = ["ectel_buf_1", "ectel_tapiso_1"]
+CELLS = ["ectel_buf_1", "ectel_and2_1", "ectel_xor2_1", "ectel_tapiso_1"]
 
 
 @pytest.fixture(scope="module")

@@ -12,8 +12,12 @@ export SDC_FILE = $(BLOCK)/core.sdc
 
 export ADDITIONAL_LEFS = $(ECTEL)/build/lef/ectel_site.lef \
                          $(ECTEL)/build/lef/ectel_buf_1.lef \
+                         $(ECTEL)/build/lef/ectel_and2_1.lef \
+                         $(ECTEL)/build/lef/ectel_xor2_1.lef \
                          $(ECTEL)/build/lef/ectel_tapiso_1.lef
 export ADDITIONAL_GDS = $(ECTEL)/build/gds/ectel_buf_1.gds \
+                        $(ECTEL)/build/gds/ectel_and2_1.gds \
+                        $(ECTEL)/build/gds/ectel_xor2_1.gds \
                         $(ECTEL)/build/gds/ectel_tapiso_1.gds
 export ADDITIONAL_TYP_LIBS = $(ECTEL)/build/lib/ectel_typ_1p20V_25C.lib
 export ADDITIONAL_SLOW_LIBS = $(ECTEL)/build/lib/ectel_slow_1p08V_125C.lib

@@ -4,4 +4,4 @@
 create_clock -name tel -period 10
 set_input_delay 0 -clock tel [get_ports CK]
 set_input_delay 1 -clock tel [get_ports {A0 A0_N A1 A1_N D0 D1}]
-set_output_delay 1 -clock tel [get_ports {Y0 Y0_N Y1 Y1_N Y2 Y2_N Y3 Y3_N Q}]
+set_output_delay 1 -clock tel [get_ports {Y0 Y0_N Y1 Y1_N Y2 Y2_N Y3 Y3_N Y4 Y4_N Y5 Y5_N Q}]

@@ -1,4 +1,4 @@
-// TEL buffer chain and fan-out with a small CMOS path beside it
+// TEL buffer chain and fan-out, an AND and an XOR on their rails, and a small CMOS path beside it
 module ectel_core (
     input  CK,
     input  VPW,
@@ -8,6 +8,8 @@ module ectel_core (
     output Y1, Y1_N,
     output Y2, Y2_N,
     output Y3, Y3_N,
+    output Y4, Y4_N,
+    output Y5, Y5_N,
     input  D0, D1,
     output Q
 );
@@ -27,6 +29,10 @@ module ectel_core (
     ectel_buf_1 fan1 (.Y(Y1), .Y_N(Y1_N), .A(f0), .A_N(f0_n), .CK(CK), .VPW(VPW));
     ectel_buf_1 fan2 (.Y(Y2), .Y_N(Y2_N), .A(f0), .A_N(f0_n), .CK(CK), .VPW(VPW));
     ectel_buf_1 fan3 (.Y(Y3), .Y_N(Y3_N), .A(f0_n), .A_N(f0), .CK(CK), .VPW(VPW));
+
+    // two-input cells fed by the chain and the fan-out
+    ectel_and2_1 and0 (.Y(Y4), .Y_N(Y4_N), .A(c0), .A_N(c0_n), .B(f0), .B_N(f0_n), .CK(CK), .VPW(VPW));
+    ectel_xor2_1 xor0 (.Y(Y5), .Y_N(Y5_N), .A(c1), .A_N(c1_n), .B(f0_n), .B_N(f0), .CK(CK), .VPW(VPW));
 
     // single-rail path in kit cells
     sg13g2_xor2_1 cmos0 (.X(x), .A(D0), .B(D1));

@@ -42,6 +42,52 @@ While CK is low, MP1 to MP4 hold X and M at VDD, so Y and Y_N are low. When CK r
 
 The clock reaches both halves through a poly spine at x = 1.30 to 1.50 that crosses under the VSS rail, because Metal2 is kept for VPW and for the router.
 
+### ectel_and2_1
+
+The iDDPL AND/NAND, 16 sites (7.68 x 7.56 um), nine NMOS and seven PMOS. Y = CK·A·B, and Y_N = CK·(A_N·(B + B_N) + A·B_N), the false rail written as its network is drawn rather than as CK·(A_N + B_N). Every pull-down path holds one device of each input pair, A above B, so neither rail rises before both pairs carry a value, and every path is two devices deep (the NAND approach of the TEL paper, section II.B). Each product term has a stack node of its own (M, N1 and N2), because a node shared by both rails would hang a second precharged node on the evaluating rail for some values only.
+
+| device | net (drain, gate, source) | W/L (um) | role |
+|---|---|---|---|
+| MP1, MP2 | X and X_N, CK, VDD | 0.60/0.13 | precharge of the dynamic nodes |
+| MP3, MP4, MP5 | M, N1 and N2, CK, VDD | 0.60/0.13 | precharge of the stack nodes |
+| MN1 | X, A, M | 0.74/0.13 | true rail, upper |
+| MN2 | M, B, VSS | 0.60/0.13 | true rail, lower |
+| MN3 | X_N, A_N, N1 | 0.74/0.13 | false rail, term A_N·(B + B_N), upper |
+| MN4, MN5 | N1, B and B_N, VSS | 0.74/0.13 | false rail, term A_N·(B + B_N), lower |
+| MN6 | X_N, A, N2 | 0.74/0.13 | false rail, term A·B_N, upper |
+| MN7 | N2, B_N, VSS | 0.68/0.13 | false rail, term A·B_N, lower |
+| MP6, MP7 | Y and Y_N, X and X_N, VDD | 1.12/0.13 | output inverters |
+| MN8, MN9 | Y and Y_N, X and X_N, VSS | 0.74/0.13 | output inverters |
+
+X carries one pull-down drain and X_N two, and N1 carries one more drain than M and N2, so MN2 and MN7 are narrower than the other stack devices. MN2 was sized on the schematic and MN7 again on the extracted netlist, and the first-wave delays of the four values agree within 2% in each order of arrival (reports/first_wave.md). The true rail's stack and both output inverters are drawn below the VSS rail and the five false-rail devices above it, in one strip. A, B and X_N cross under the VSS rail in poly, and the N2 precharge PMOS sits beside the upper NMOS window.
+
+### ectel_xor2_1
+
+The iDDPL XOR/XNOR, ten NMOS and eight PMOS. Y = CK·(A·B_N + A_N·B) and Y_N = CK·(A·B + A_N·B_N). Each rail has a network of its own, with the A pair above the B pair, drawn below the VSS rail for Y and mirrored above it for Y_N. A differential cascode network would share the B devices between the rails with two fewer NMOS and two fewer PMOS, but its shared stack nodes would be needed in both halves of the frame, where no Metal1 net can cross the VSS rail.
+
+| device | net (drain, gate, source) | W/L (um) | role |
+|---|---|---|---|
+| MP1, MP2 | X and X_N, CK, VDD | 0.60/0.13 | precharge of the dynamic nodes |
+| MP3 to MP6 | P, Q, P_N and Q_N, CK, VDD | 0.60/0.13 | precharge of the stack nodes |
+| MN1, MN2 | X, A, P and P, B_N, VSS | 0.74/0.13, 0.70/0.13 | true rail, term A·B_N |
+| MN3, MN4 | X, A_N, Q and Q, B, VSS | 0.74/0.13 | true rail, term A_N·B |
+| MN5, MN6 | X_N, A, P_N and P_N, B, VSS | 0.74/0.13, 0.66/0.13 | false rail, term A·B |
+| MN7, MN8 | X_N, A_N, Q_N and Q_N, B_N, VSS | 0.74/0.13 | false rail, term A_N·B_N |
+| MP7, MP8 | Y and Y_N, X and X_N, VDD | 1.12/0.13 | output inverters |
+| MN9, MN10 | Y and Y_N, X and X_N, VSS | 0.74/0.13 | output inverters |
+
+The cell is 17 sites (8.16 x 7.56 um). A and A_N cross under the VSS rail in poly straight up. B and B_N change places between the halves, so they cross under the lower strip, where B_N hops over B in Metal1. The node Q (Q_N above) is wired over the NMOS strip to its precharge PMOS at the far left, which loads it more than P, and the two halves are not drawn at the same distance from the VSS rail. MN2 and MN6 are therefore narrowed to 0.70 and 0.66 um, which was found on the extracted netlist and brings the first-wave delays of the four values within 1% in each order of arrival (reports/first_wave.md). With all four lower devices at 0.74 um the spread was 4.95% at tt and 5.27% at ss.
+
+### Area and devices
+
+Areas are those that the lvs check of `signoff run` reports (CELL.area_um2). The devices are counted against the TEL paper's Table III.
+
+| cell | area (um2) | kit cell | kit area (um2) | ratio | devices | Table III |
+|---|---|---|---|---|---|---|
+| ectel_buf_1 | 54.43 | sg13g2_buf_1 | 7.26 | 7.50 | 6N + 6P | 6N + 6P |
+| ectel_and2_1 | 58.06 | sg13g2_and2_1 | 9.07 | 6.40 | 9N + 7P | 10N + 6P |
+| ectel_xor2_1 | 61.69 | sg13g2_xor2_1 | 14.52 | 4.25 | 10N + 8P | 12N + 6P |
+
 ### ectel_tapiso_1
 
 A pocket with a wide VPW tie and four NMOS capacitors (W = 0.96 um, L = 0.90 um) with their gates on VDD and their source, drain and bulk on VPW. The gates at 1.2 V keep the channels inverted. A switching ectel_buf_1 pushes about 0.4 fC into VPW per edge, so 10 mV of disturbance needs about 40 fF within reach. `make tapcap` simulates the extracted cell at 1 MHz at the tt corner and gives 45.4 fF. The gate oxide alone (t_ox = 2.24 nm, 3.46 um2) gives 53 fF, and tests/test_tap.py holds the simulated figure between 0.7 and 1.0 times that.
@@ -268,11 +314,11 @@ tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the t
 
 ## Routed block
 
-block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files.
+block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml, whose routed check requires an instance of every drawn cell. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files. ectel_and2_1 and ectel_xor2_1 have no Liberty yet, so the flow reads them from their LEF alone (ORD-2011) and times no path through them.
 
 | part | contents |
 |---|---|
-| TEL logic | a chain of four ectel_buf_1 from A0, A0_N to Y0, Y0_N, and one ectel_buf_1 from A1, A1_N driving three more (Y1, Y2, and Y3 through a rail swap) |
+| TEL logic | a chain of four ectel_buf_1 from A0, A0_N to Y0, Y0_N, one ectel_buf_1 from A1, A1_N driving three more (Y1, Y2, and Y3 through a rail swap), an ectel_and2_1 on the first chain stage and the fan-out (Y4) and an ectel_xor2_1 on the second chain stage and the swapped fan-out (Y5) |
 | kit logic | D0 and D1 through sg13g2_xor2_1 and sg13g2_inv_1 to Q, with the port buffers of the flow |
 | pins | CK, VPW, the TEL pairs, D0, D1 and Q |
 | core | 96 x 60.48 um (16 kit rows) at (19.2, 18.9), on the Metal1 and Metal2 track grids |
@@ -302,11 +348,11 @@ The figures below come from `make block` (build/block/flow.txt) and the routed c
 
 | figure | value |
 |---|---|
-| instances | 387: 8 ectel_buf_1, 21 ectel_tapiso_1, 5 kit logic cells and 353 fill and decap cells |
-| design area without fill | 1696 um2, 29% of the core |
-| routed check | DRC with no violation, LVS with 880 devices and 19 pins matched, VPW a pin of its own |
-| rail check | 97 rails after detailed placement, 803 in the final database |
-| driver check | no kit pin on 20 TEL rails or 1 bias net, no kit output on 1 clock net |
+| instances | 392: 8 ectel_buf_1, 1 ectel_and2_1, 1 ectel_xor2_1, 21 ectel_tapiso_1, 5 kit logic cells and 356 fill and decap cells |
+| design area without fill | 1816 um2, 31% of the core |
+| routed check | DRC with no violation, LVS with 894 devices matched |
+| rail check | 103 rails after detailed placement, 815 in the final database |
+| driver check | no kit pin on 24 TEL rails or 1 bias net, no kit output on 1 clock net |
 
 The check does not cover the block's timing, antennas or density.
 
