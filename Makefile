@@ -87,9 +87,9 @@ signoff: all
 	set -o pipefail; signoff run signoff/ectel.toml | tee build/signoff.txt
 	@tail -n 1 build/signoff.txt | grep -Eq '^SIGNOFF (PASS|OPEN)'
 
-# tests/test_tap.py reads the capacitance that tapcap writes
+# tests/test_tap.py reads the capacitance that tapcap writes; one worker a core
 pytest: tapcap
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $$(nproc) tests
 
 test:
 	@bash tests/stages.sh

@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT / "layout"))
 sys.path.insert(0, str(ROOT / "rules"))
 
 import abut  # noqa: E402
+import devices  # noqa: E402
 import ectel_and2_1  # noqa: E402
 import ectel_buf_1  # noqa: E402
 import ectel_tapiso_1  # noqa: E402
@@ -315,6 +316,20 @@ def test_deck_catches_nmos_past_limit(tmp_path, monkeypatch, rule, change, margi
 
     counts = deck(gds, "ectel_buf_1", tmp_path / "drc", [rule], *ALONE)
     assert counts[rule] > 0
+
+
+# contact columns
+
+@pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
+    "devices.column floors the contact count before adding its 1e-9 slack, so Strip.draw, which "
+    "counts again inside the extent of the first count, puts one contact where two fit in a "
+    "0.74 um diffusion; mending it changes the drawn cells and their committed views"))
+def test_two_contacts_in_a_074_diffusion():
+    shape = frame.Frame(7.20)
+    canvas = devices.Canvas("probe")
+    devices.Strip(shape.nmos_x[0], shape.nmos_y[0], ["VSS", "M", "X"],
+                  [("A", 0.74), ("A", 0.74)], 0.13).draw(canvas)
+    assert canvas.cell.shapes(canvas.index["Cont"]).size() == 6
 
 
 # bad input

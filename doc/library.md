@@ -94,13 +94,19 @@ A pocket with a wide VPW tie and four NMOS capacitors (W = 0.96 um, L = 0.90 um)
 
 ## Pins
 
-| pin | layer | direction | ectel_buf_1 | ectel_tapiso_1 |
-|---|---|---|---|---|
-| Y, Y_N | Metal1 | output | x 4.19 to 4.45 | |
-| A, A_N | Metal1 | input | x 1.76 to 2.02 | |
-| CK | Metal1 | input | x 1.27 to 1.53 | |
-| VPW | Metal2 | input, USE SIGNAL | x 4.70 to 4.90 | x 5.18 to 5.38 |
-| VDD, VSS | Metal1 | power | rails | rails |
+The x extents below are those of the committed LEF, Via1 pads included.
+
+| pin | layer | direction | ectel_buf_1 | ectel_and2_1 | ectel_xor2_1 | ectel_tapiso_1 |
+|---|---|---|---|---|---|---|
+| Y | Metal1 | output | 4.19 to 4.45 | 3.73 to 3.945 | 4.655 to 7.04 | |
+| Y_N | Metal1 | output | 4.19 to 4.45 | 4.695 to 4.91 | 4.655 to 7.04 | |
+| A | Metal1 | input | 1.76 to 2.02 | 2.775 to 3.04 | 1.775 to 2.065 | |
+| A_N | Metal1 | input | 1.76 to 2.02 | 3.255 to 3.52 | 3.695 to 3.985 | |
+| B | Metal1 | input | | 1.335 to 2.02 | 3.695 to 4.06 | |
+| B_N | Metal1 | input | | 1.335 to 2.02 | 1.775 to 2.48 | |
+| CK | Metal1 | input | 1.27 to 1.53 | 1.27 to 1.545 | 0.335 to 0.65 | |
+| VPW | Metal2 | input, USE SIGNAL | 4.655 to 4.945 | 5.135 to 5.425 | 5.615 to 5.905 | 5.135 to 5.425 |
+| VDD, VSS | Metal1 | power | rails | rails | rails | rails |
 
 Every signal pin covers a crossing of the technology LEF's tracks (Metal2 at x = k·0.48, Metal1 at y = j·0.42), which layout/tracks.py checks on the committed LEF. VPW is the only Metal2 inside the cells and never touches a Metal1 rail.
 
@@ -171,6 +177,8 @@ Each output rail of a model is its function gated by CK (`assign Y = CK & A`), s
 | margin for loads above the 2 fF table point (covers about 14 fF at ss) | 0.05 |
 | `overlap_limit`, rounded up to 1 ps | 0.204 |
 
+ectel_and2_1 and ectel_xor2_1 are not in the Liberty files yet, so `char/specify.py` writes only their `overlap_limit` and their models have no specify block. Their rails follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit.
+
 The least CK low time at which the models are tested is twice the limit (0.408 ns). A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
 
 ### Figures
@@ -186,6 +194,19 @@ From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances 
 | A, CK capacitance (fF) | 3.49, 4.21 | 3.37, 4.08 |
 | VPW capacitance, ectel_buf_1 and ectel_tapiso_1 (fF) | 4.53, 45.3 | 5.02, 42.8 |
 | leakage, precharge state (pW) | 234 | 1216 |
+
+## First and second wave
+
+`make firstwave` runs `reports/first_wave.py`, which drives the extracted ectel_and2_1 and ectel_xor2_1 through every input value in both orders of arrival of the pairs, one ngspice run for each cell and corner, and writes build/reports/first_wave.md. Each output rail drives the input pair of one ectel_buf_1. The rails of the first wave rise 0.3 and 0.8 ns after CK and those of the second wave 1.5 and 2.0 ns after it. A delay runs from the 50% point of the input that completes a rail's function to the 50% point of that rail. The run fails when any rail rises above 10% of the supply before that input, which is the transistor-level form of the rule that no rail evaluates before both pairs carry a value. reports/first_wave.md is the run of commit 1de9a8b.
+
+| cell | corner | A pair first: least, largest (ps) | spread | B pair first: least, largest (ps) | spread |
+|---|---|---|---|---|---|
+| ectel_and2_1 | tt | 76.6, 78.0 | 1.81% | 61.6, 62.6 | 1.54% |
+| ectel_and2_1 | ss | 118.3, 120.5 | 1.90% | 93.9, 95.6 | 1.81% |
+| ectel_xor2_1 | tt | 80.6, 81.2 | 0.75% | 65.9, 66.6 | 0.95% |
+| ectel_xor2_1 | ss | 124.7, 125.5 | 0.58% | 100.9, 101.9 | 1.02% |
+
+A first-wave rail is faster when the lower device of its path (the B pair) arrives first, because the stack node is then already discharged, so the two orders are not mixed in a spread. tests/test_first_wave.py runs the report's deck with 3.5 fF loads against the characteriser's own transient and crossings for A = B = 1 at tt, and holds both waves within 10%.
 
 ## Balance
 
