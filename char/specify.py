@@ -118,12 +118,13 @@ def module_span(text, module):
 
 
 def rewrite(text, module, specify):
-    """The Verilog text with the module's specify block replaced or added."""
+    """The Verilog text with the module's specify block replaced or added, or removed for an empty one."""
     match = module_span(text, module)
     body = match.group(0)
     body = re.sub(r"\n\n(  // specify block written by[^\n]*\n)?  specify\n.*?  endspecify\n",
                   "\n", body, flags=re.S)
-    body = body.replace("\nendmodule", "\n\n" + specify + "\nendmodule")
+    if specify:
+        body = body.replace("\nendmodule", "\n\n" + specify + "\nendmodule")
     return text[:match.start()] + body + text[match.end():]
 
 
@@ -141,7 +142,7 @@ def model(text, cell, typical, source, limit):
 
     A cell that the Liberty does not hold yet keeps no specify block and gets the limit alone."""
     if not typical.find("cell", cell):
-        return set_limit(rewrite(text, cell, ""), cell, limit).replace("\n\n\nendmodule", "\nendmodule")
+        return set_limit(rewrite(text, cell, ""), cell, limit)
     i, j = point(typical)
     arcs = delays(typical, cell, i, j)
     if not arcs:

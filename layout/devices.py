@@ -160,13 +160,12 @@ class Strip:
         far = self.y0 + self.sign * width
         return tuple(sorted((self.y0, far)))
 
+    def neighbours(self, index):
+        """Widths of the devices on either side of diffusion region index."""
+        return [self.devices[i][1] for i in (index - 1, index) if 0 <= i < len(self.devices)]
+
     def region_width(self, index):
-        sides = []
-        if index > 0:
-            sides.append(self.devices[index - 1][1])
-        if index < len(self.devices):
-            sides.append(self.devices[index][1])
-        return max(sides)
+        return max(self.neighbours(index))
 
     def contact_x(self, index):
         left, right = self.diff[index]
@@ -178,21 +177,32 @@ class Strip:
 
     def contact_span(self, index):
         """y range of the contact column in diffusion region index."""
-        width = min(w for w in (
-            self.devices[index - 1][1] if index > 0 else None,
-            self.devices[index][1] if index < len(self.devices) else None,
-        ) if w is not None)
-        return column(*self.span(width))
+        return column(*self.span(min(self.neighbours(index))))
 
-    def draw(self, canvas):
+    def diffusion(self, canvas, skip=()):
+        """Activ of the strip and the gate poly of every device not in skip."""
         for index, (left, right) in enumerate(self.diff):
-            y_lo, y_hi = self.span(self.region_width(index))
+            near = self.neighbours(index)
+            y_lo, y_hi = self.span(min(near))
             canvas.box("Activ", left, y_lo, right, y_hi)
+
+            # a diffusion shared with a narrower device widens only from Gat.d past the
+            # narrow gate, since the wider Activ would touch that gate's end cap
+            if len(set(near)) > 1:
+                if near[0] < near[1]:
+                    left += rule("Gat.d")
+                else:
+                    right -= rule("Gat.d")
+                y_lo, y_hi = self.span(max(near))
+                canvas.box("Activ", left, y_lo, right, y_hi)
         for index, (left, right) in enumerate(self.gates):
             y_lo, y_hi = self.span(self.devices[index][1])
             canvas.box("Activ", left, y_lo, right, y_hi)
-            canvas.box("GatPoly", left, y_lo - ENDCAP, right, y_hi + ENDCAP)
+            if index not in skip:
+                canvas.box("GatPoly", left, y_lo - ENDCAP, right, y_hi + ENDCAP)
 
+    def draw(self, canvas):
+        self.diffusion(canvas)
         self.bars = []
         for index in range(len(self.nets)):
             _, c_lo, c_hi = self.contact_span(index)

@@ -33,31 +33,11 @@ FALSE = {
 
 
 class Row(Strip):
-    """Strip with stepped diffusions, where those in single keep one contact at the far edge."""
+    """Strip whose diffusions in single keep one contact at the far edge."""
 
     def __init__(self, *args, single=(), **kwargs):
         super().__init__(*args, **kwargs)
         self.single = set(single)
-
-    def neighbours(self, index):
-        return [self.devices[i][1] for i in (index - 1, index) if 0 <= i < len(self.devices)]
-
-    def region_width(self, index):
-        return min(self.neighbours(index))
-
-    def draw(self, canvas):
-        # a diffusion shared with a narrower device widens only from Gat.d past the
-        # narrow gate, since the wider Activ would touch that gate's end cap
-        for index, (left, right) in enumerate(self.diff):
-            near = self.neighbours(index)
-            if len(set(near)) > 1:
-                if near[0] < near[1]:
-                    left += rule("Gat.d")
-                else:
-                    right -= rule("Gat.d")
-                low, high = self.span(max(near))
-                canvas.box("Activ", left, low, right, high)
-        super().draw(canvas)
 
     def contact_span(self, index):
         if index not in self.single:

@@ -54,29 +54,6 @@ def pin(view, name, x, y, metal):
     view.pin("Metal1", name, x1, y1, x2, y2)
 
 
-def diffusion(view, strip, skip=()):
-    """Activ and gate poly of a strip whose contacts the caller places."""
-    for index, (left, right) in enumerate(strip.diff):
-        near = [strip.devices[i][1] for i in (index - 1, index) if 0 <= i < len(strip.devices)]
-        y_lo, y_hi = strip.span(min(near))
-        view.box("Activ", left, y_lo, right, y_hi)
-
-        # a diffusion shared with a narrower device widens only from Gat.d past the
-        # narrow gate, since the wider Activ would touch that gate's end cap
-        if len(set(near)) > 1:
-            if near[0] < near[1]:
-                left += POLY_ACTIV
-            else:
-                right -= POLY_ACTIV
-            y_lo, y_hi = strip.span(max(near))
-            view.box("Activ", left, y_lo, right, y_hi)
-    for index, (left, right) in enumerate(strip.gates):
-        y_lo, y_hi = strip.span(strip.devices[index][1])
-        view.box("Activ", left, y_lo, right, y_hi)
-        if index not in skip:
-            view.box("GatPoly", left, y_lo - ENDCAP, right, y_hi + ENDCAP)
-
-
 def channel_of(low):
     """Metal1 track over the upper part of the NMOS row that carries the node Q."""
     bottom = low + LOW_BAR + METAL_GAP
@@ -105,7 +82,7 @@ def draw_half(view, frame, size, low, rails, inputs, lower):
     left = window + raised_width + POLY_ACTIV - DIFF_END
     strip = Strip(left, low, ["VSS", node_p, node_x, node_q, "VSS", output],
                   [(inputs[0], lower), ("A", n), ("A_N", n), (inputs[1], n), (node_x, n)], l)
-    diffusion(view, strip, skip=(1, 2))
+    strip.diffusion(view, skip=(1, 2))
     bottom = (low, low + 2 * rule("Cnt.c") + CONT)
     channel = channel_of(low)
     middle = (channel[0] - rule("Cnt.c"), channel[1] + rule("Cnt.c"))

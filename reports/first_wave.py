@@ -2,7 +2,6 @@
 value in every order of arrival of the input pairs, from one ngspice run."""
 
 import argparse
-import itertools
 import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +13,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 from balance import BalanceError, measures  # noqa: E402
-from tel import evaluate, subckt_ports  # noqa: E402
+from tel import Cell, evaluate, subckt_ports  # noqa: E402
+from tel import cycles as plans  # noqa: E402
 
 # one cycle, from CK rising
 PERIOD = 4e-9
@@ -47,16 +47,18 @@ class WaveError(ValueError):
 def cycles(name):
     """Every input value in every order of arrival, with the rails of each wave in order."""
     pairs, _ = CELLS[name]
+    cell = Cell(name=name, ports=[], clock="CK", pairs=[list(pair) for pair in pairs])
     found = []
-    for values in itertools.product((0, 1), repeat=len(pairs)):
-        for order in itertools.permutations(range(len(pairs))):
-            first = [pairs[i][0 if values[i] else 1] for i in order]
-            second = [pairs[i][1 if values[i] else 0] for i in order]
-            label = "".join(f"{pairs[i][0].lower()}{values[i]}" for i in range(len(pairs)))
-            if len(pairs) > 1:
-                label += "_" + "".join(pairs[i][0].lower() for i in order)
-            found.append((label, values, first, second))
-    return found
+    for values, order, steps in plans(cell):
+        # the characteriser's extra cycle raises the first wave with CK
+        if order is None:
+            continue
+        rails = [step[0] for step in steps[1:]]
+        label = "".join(f"{pair[0].lower()}{value}" for pair, value in zip(pairs, values))
+        if len(pairs) > 1:
+            label += "_" + "".join(pairs[i][0].lower() for i in order)
+        found.append((label, values, rails[:len(pairs)], rails[len(pairs):]))
+    return sorted(found)
 
 
 def events(name, first, second):
@@ -86,11 +88,6 @@ def arrivals(name, first, second):
     return waves
 
 
-def pwl(points):
-    body = " ".join(f"{t * 1e9:.4f}n {level}" for t, level in points)
-    return f"pwl({body})"
-
-
 def deck(name, corner, netlist, load_netlist):
     pairs, outputs = CELLS[name]
     ports = subckt_ports(netlist, name)
@@ -98,6 +95,7 @@ def deck(name, corner, netlist, load_netlist):
     plan = cycles(name)
     stop = START + len(plan) * PERIOD
     pins = [pin for pair in pairs for pin in pair]
+    vdd = spice.CORNERS[corner]["vdd"]
 
     lines = [spice.header(corner, f"first_wave {name} at {corner}: every value in every order of arrival"),
              f'.include "{netlist}"']
@@ -117,13 +115,13 @@ def deck(name, corner, netlist, load_netlist):
     rails = {pin: [(0, 0)] for pin in pins}
     for number, (_, _, first, second) in enumerate(plan):
         start = START + number * PERIOD
-        clock += [(start, 0), (start + RAMP, "{vdd}"), (start + HIGH, "{vdd}"), (start + HIGH + RAMP, 0)]
+        clock += [(start, 0), (start + RAMP, vdd), (start + HIGH, vdd), (start + HIGH + RAMP, 0)]
         for time, rail, _ in events(name, first, second):
-            rails[rail] += [(start + time, 0), (start + time + RAMP, "{vdd}")]
+            rails[rail] += [(start + time, 0), (start + time + RAMP, vdd)]
         for pin in pins:
-            rails[pin] += [(start + HIGH, "{vdd}"), (start + HIGH + RAMP, 0)]
-    lines.append(f"vck ck 0 {pwl(clock)}")
-    lines += [f"v{pin.lower()} {pin.lower()} 0 {pwl(points)}" for pin, points in rails.items()]
+            rails[pin] += [(start + HIGH, vdd), (start + HIGH + RAMP, 0)]
+    lines.append(f"vck ck 0 {spice.pwl(clock)}")
+    lines += [f"v{pin.lower()} {pin.lower()} 0 {spice.pwl(points)}" for pin, points in rails.items()]
     lines += ["", f".tran 5p {stop * 1e9:.4f}n", ""]
 
     lines.append("* each wave's rail from the input that completes its function, 50% to 50%, "

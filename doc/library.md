@@ -197,14 +197,14 @@ From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances 
 
 ## First and second wave
 
-`make firstwave` runs `reports/first_wave.py`, which drives the extracted ectel_and2_1 and ectel_xor2_1 through every input value in both orders of arrival of the pairs, one ngspice run for each cell and corner, and writes build/reports/first_wave.md. Each output rail drives the input pair of one ectel_buf_1. The rails of the first wave rise 0.3 and 0.8 ns after CK and those of the second wave 1.5 and 2.0 ns after it. A delay runs from the 50% point of the input that completes a rail's function to the 50% point of that rail. The run fails when any rail rises above 10% of the supply before that input, which is the transistor-level form of the rule that no rail evaluates before both pairs carry a value. reports/first_wave.md is the run of commit 1de9a8b.
+`make firstwave` runs `reports/first_wave.py`, which drives the extracted ectel_and2_1 and ectel_xor2_1 through every input value in both orders of arrival of the pairs, one ngspice run for each cell and corner, and writes build/reports/first_wave.md. Each output rail drives the input pair of one ectel_buf_1. The rails of the first wave rise 0.3 and 0.8 ns after CK and those of the second wave 1.5 and 2.0 ns after it. A delay runs from the 50% point of the input that completes a rail's function to the 50% point of that rail. The run fails when any rail rises above 10% of the supply before that input, which is the transistor-level form of the rule that no rail evaluates before both pairs carry a value. reports/first_wave.md is one run of the generator as committed.
 
 | cell | corner | A pair first: least, largest (ps) | spread | B pair first: least, largest (ps) | spread |
 |---|---|---|---|---|---|
-| ectel_and2_1 | tt | 76.6, 78.0 | 1.81% | 61.6, 62.6 | 1.54% |
+| ectel_and2_1 | tt | 76.6, 78.0 | 1.80% | 61.6, 62.6 | 1.52% |
 | ectel_and2_1 | ss | 118.3, 120.5 | 1.90% | 93.9, 95.6 | 1.81% |
-| ectel_xor2_1 | tt | 80.6, 81.2 | 0.75% | 65.9, 66.6 | 0.95% |
-| ectel_xor2_1 | ss | 124.7, 125.5 | 0.58% | 100.9, 101.9 | 1.02% |
+| ectel_xor2_1 | tt | 80.6, 81.2 | 0.76% | 65.9, 66.6 | 0.95% |
+| ectel_xor2_1 | ss | 124.7, 125.5 | 0.59% | 100.9, 101.9 | 1.03% |
 
 A first-wave rail is faster when the lower device of its path (the B pair) arrives first, because the stack node is then already discharged, so the two orders are not mixed in a spread. tests/test_first_wave.py runs the report's deck with 3.5 fF loads against the characteriser's own transient and crossings for A = B = 1 at tt, and holds both waves within 10%.
 

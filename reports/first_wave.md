@@ -30,8 +30,8 @@ Written by `python3 reports/first_wave.py` from the netlists of `signoff extract
 | ectel_xor2_1 | tt | A=1 B=1 | B, A | Y_N | A | 66.5 | Y | B_N | 81.4 |
 | ectel_xor2_1 | ss | A=0 B=0 | A_N, B_N | Y_N | B_N | 125.1 | Y | A | 120.9 |
 | ectel_xor2_1 | ss | A=0 B=0 | B_N, A_N | Y_N | A_N | 101.8 | Y | B | 124.2 |
-| ectel_xor2_1 | ss | A=0 B=1 | A_N, B | Y | B | 125.5 | Y_N | A | 123.6 |
-| ectel_xor2_1 | ss | A=0 B=1 | B, A_N | Y | A_N | 101.9 | Y_N | B_N | 122.2 |
+| ectel_xor2_1 | ss | A=0 B=1 | A_N, B | Y | B | 125.5 | Y_N | A | 123.5 |
+| ectel_xor2_1 | ss | A=0 B=1 | B, A_N | Y | A_N | 101.9 | Y_N | B_N | 122.3 |
 | ectel_xor2_1 | ss | A=1 B=0 | A, B_N | Y | B_N | 125.1 | Y_N | A_N | 119.1 |
 | ectel_xor2_1 | ss | A=1 B=0 | B_N, A | Y | A | 100.9 | Y_N | B | 123.9 |
 | ectel_xor2_1 | ss | A=1 B=1 | A, B | Y_N | B | 124.7 | Y | A_N | 119.6 |
@@ -41,11 +41,11 @@ For each order of arrival of the pairs, the spread is the largest less the least
 
 | cell | corner | pairs in order | least (ps) | largest (ps) | spread (%) |
 |---|---|---|---|---|---|
-| ectel_and2_1 | tt | A, B | 76.6 | 78.0 | 1.81 |
-| ectel_and2_1 | tt | B, A | 61.6 | 62.6 | 1.54 |
+| ectel_and2_1 | tt | A, B | 76.6 | 78.0 | 1.80 |
+| ectel_and2_1 | tt | B, A | 61.6 | 62.6 | 1.52 |
 | ectel_and2_1 | ss | A, B | 118.3 | 120.5 | 1.90 |
 | ectel_and2_1 | ss | B, A | 93.9 | 95.6 | 1.81 |
-| ectel_xor2_1 | tt | A, B | 80.6 | 81.2 | 0.75 |
+| ectel_xor2_1 | tt | A, B | 80.6 | 81.2 | 0.76 |
 | ectel_xor2_1 | tt | B, A | 65.9 | 66.6 | 0.95 |
-| ectel_xor2_1 | ss | A, B | 124.7 | 125.5 | 0.58 |
-| ectel_xor2_1 | ss | B, A | 100.9 | 101.9 | 1.02 |
+| ectel_xor2_1 | ss | A, B | 124.7 | 125.5 | 0.59 |
+| ectel_xor2_1 | ss | B, A | 100.9 | 101.9 | 1.03 |
