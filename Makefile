@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/extracted/%.spice)
 KIT := sg13g2_buf_1 sg13g2_and2_1 sg13g2_xor2_1 sg13g2_dfrbp_1
 KIT_NETLISTS := $(KIT:%=build/extracted/%.spice)
 LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
-CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/cells.toml
+CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/specify.py char/cells.toml
 BLOCK := build/block/results/ihp-sg13g2/ectel_core/base
 
 .PHONY: all gds lef lib views extract block abut tapcap quiet firstwave signoff pytest test clean
@@ -75,9 +75,14 @@ firstwave: $(NETLISTS)
 	$(PYTHON) reports/first_wave.py
 
 # the characteriser's transient at the grid's geometric midpoints, with and without the added slews
-.PHONY: interpolation
+LOGIC := ectel_buf_1 ectel_and2_1 ectel_xor2_1
+.PHONY: interpolation equivalence
 interpolation: extract
-	$(PYTHON) char/interpolation.py --corner tt --cell ectel_buf_1
+	for cell in $(LOGIC); do $(PYTHON) char/interpolation.py --corner tt --cell $$cell || exit 1; done
+
+# the built Liberty of ectel_and2_1 against every cycle at the gaps and step of the first schedule
+equivalence: lib
+	for corner in tt ss; do $(PYTHON) char/equivalence.py --corner $$corner --cell ectel_and2_1 || exit 1; done
 
 abut: gds
 	$(PYTHON) layout/abut.py $(CELLS:%=build/gds/%.gds) --out build/abut

@@ -73,19 +73,11 @@ def without_added(slews, tables):
             {key: [rows[i] for i in kept] for key, rows in tables.items()})
 
 
-def simulate(cell, corner, netlist, folder, slew_ns, load_pf):
-    """The characteriser's transient at one point, each arc the slowest of its cycles (ns)."""
-    vdd = spice.CORNERS[corner]["vdd"]
-    slew, load = slew_ns * 1e-9, load_pf * 1e-12
-    title = f"{cell.name} at {corner}, slew {slew_ns:.4g} ns, load {load_pf:.4g} pF"
-    text, events, ramp, gap, stop = tel.deck(
-        cell, spice.header(corner, title), netlist, slew, load, vdd)
-    spice.run(folder, text)
-    wave = spice.read_wrdata(Path(folder) / "result.txt", tel.columns(cell), stop)
-    found = tel.measure(cell, wave, events, ramp, gap, vdd, load)
-    arcs = liberty.tables(cell, {(0, 0): found}, [slew_ns], [load_pf])
-    return {(*key, figure): values[(0, 0)] * 1e9
-            for key, table in arcs.items() for figure, values in table.items()}
+def simulate(cell, corner, netlist, folder, slew_ns, load_pf, spacing):
+    """The characteriser's transient of every cycle at one point, each arc the slowest
+    of its cycles (ns)."""
+    found = characterise.run_point(cell, corner, netlist, folder, slew_ns, load_pf, spacing)[0]
+    return {key: value * 1e9 for key, value in characterise.entries(found).items()}
 
 
 def errors(simulated, slews, loads, tables, slew, load):
@@ -133,6 +125,7 @@ def main():
     cell = cells[args.cell]
     path = Path(args.liberty or ROOT / f"lib/{spice.CORNERS[args.corner]['lib']}.lib")
     slews, loads, tables = read_tables(path, cell)
+    spacing = liberty.spacing(path.read_text(), cell.name)
     coarse_slews, coarse_tables = without_added(slews, tables)
     grids = {f"without {', '.join(f'{s:g}' for s in ADDED_NS)} ns": (coarse_slews, coarse_tables),
              "with them": (slews, tables)}
@@ -144,7 +137,7 @@ def main():
     base = Path(args.work) / args.corner / cell.name
     with ThreadPoolExecutor(max_workers=args.workers) as pool:
         jobs = {point: pool.submit(simulate, cell, args.corner, netlist,
-                                   base / f"s{point[0]:.4g}_l{point[1]:.4g}", *point)
+                                   base / f"s{point[0]:.4g}_l{point[1]:.4g}", *point, spacing)
                 for point in unique}
         runs = {point: job.result() for point, job in jobs.items()}
 

@@ -2,10 +2,24 @@ import re
 from pathlib import Path
 
 import spice
+import tel
 
 
 class LibertyError(ValueError):
     pass
+
+
+# the condition of every table of a cell, in a comment at its head
+SPACING = "input events {} apart, each cycle from precharge"
+
+
+def spacing(text, name):
+    """The event spacing that a Liberty text states for a cell."""
+    pattern = re.escape(SPACING).replace(r"\{\}", "(.*?)")
+    found = re.findall(rf"^\s*cell \({re.escape(name)}\) \{{\s*/\* {pattern} \*/", text, re.M)
+    if len(found) != 1:
+        raise LibertyError(f"no single statement of the event spacing of {name}")
+    return tel.Spacing.parse(found[0])
 
 
 def areas_from_lef(folder, cells):
@@ -48,32 +62,48 @@ def tables(cell, points, slews, loads):
     return arcs
 
 
-def energies(cell, points, leakage):
-    """Output energy per arc (J) on the grid, and input-pin energy per slew.
+def energy_key(cell, entry):
+    """The table an event's energy goes to: an output arc, or an input pin where no
+    output moved."""
+    related = entry["pins"][0] if entry["kind"] == "eval" else cell.clock
+    if entry["kind"] == "precharge":
+        return ("precharge", related)
+    if entry["outputs"]:
+        if len(entry["outputs"]) != 1:
+            raise LibertyError(f"{cell.name}: {related} moved {entry['outputs']} at once")
+        return (related, entry["outputs"][0], "rise")
+    return ("input", related)
 
-    Each event's supply energy is taken less the leakage of the state it
-    leaves the cell in and less the CV2 of a load that it charges."""
+
+def energy_keys(cell, found):
+    return {energy_key(cell, entry) for entry in found}
+
+
+def energies(cell, points, idle, chosen=None):
+    """Output energy per arc (J) on the grid, and input-pin energy per slew, averaged
+    over the events of the chosen cycles (all by default).
+
+    Each event's supply energy is taken less the precharge state's leakage over
+    its window and less the CV2 of a load that it charges. The precharge state is
+    the one state between events whose every node is driven or held, so the
+    result does not depend on the window's length."""
     output = {}
     inputs = {}
     for (i, j), found in points.items():
         for entry in found["energy"]:
-            state = tuple(sorted(entry["state"].items()))
-            if state not in leakage:
-                raise LibertyError(f"{cell.name}: no leakage for state {when(state)}")
-            energy = entry["energy"] - leakage[state] * entry["window"]
-            related = entry["pins"][0] if entry["kind"] == "eval" else cell.clock
-            if entry["kind"] == "precharge":
+            if chosen is not None and entry["cycle"] not in chosen:
+                continue
+            energy = entry["energy"] - idle * entry["window"]
+            key = energy_key(cell, entry)
+            if key[0] == "precharge":
                 for out in entry["outputs"]:
-                    key = (cell.clock, out, "fall")
                     share = energy / len(entry["outputs"])
-                    output.setdefault(key, {}).setdefault((i, j), []).append(share)
-            elif entry["outputs"]:
-                if len(entry["outputs"]) != 1:
-                    raise LibertyError(f"{cell.name}: {related} moved {entry['outputs']} at once")
-                key = (related, entry["outputs"][0], "rise")
+                    output.setdefault((cell.clock, out, "fall"), {}).setdefault((i, j), []).append(share)
+            elif key[0] == "input":
+                if j == 0:
+                    inputs.setdefault(key[1], {}).setdefault(i, []).append(energy)
+            else:
                 output.setdefault(key, {}).setdefault((i, j), []).append(energy)
-            elif j == 0:
-                inputs.setdefault(related, {}).setdefault(i, []).append(energy)
     average = lambda values: sum(values) / len(values)
     return ({key: {p: average(v) for p, v in table.items()} for key, table in output.items()},
             {pin: {i: average(v) for i, v in table.items()} for pin, table in inputs.items()})
@@ -114,7 +144,8 @@ def write(cells, results, corner, slews, loads, point, areas):
     index_1 = ", ".join(fmt(s) for s in slews)
     index_2 = ", ".join(fmt(l) for l in loads)
     out = [f"library ({c['lib']}) {{",
-           '  comment : "ectel TEL cells, characterised with ngspice on the netlists of signoff extract";',
+           '  comment : "ectel TEL cells, characterised with ngspice on the netlists of signoff '
+           'extract; each cell states the spacing of its events";',
            "  delay_model : table_lookup;",
            "  capacitive_load_unit (1,pf);",
            '  current_unit : "1uA";',
@@ -173,15 +204,22 @@ def cell_text(cell, result, slews, loads, point, area, vdd):
     grid_rows = lambda values: [[values[(i, j)] for j in range(len(loads))]
                                 for i in range(len(slews))]
     bias_caps, leakage = result["static"]
-    out = [f"  cell ({cell.name}) {{", f"    area : {fmt(area)};"]
+    out = [f"  cell ({cell.name}) {{"]
     if cell.outputs:
         if point not in result["points"]:
             raise LibertyError(f"{cell.name}: no run at the reference point")
+        spacing = result["spacing"]
+        out.append(f"    /* {SPACING.format(spacing.text())} */")
         caps = capacitances(result["points"][point])
         arcs = tables(cell, result["points"], slews, loads)
-        output_energy, input_energy = energies(cell, result["points"], leakage)
+        precharge = tuple(sorted((pin, 0) for pin in [cell.clock, *cell.inputs]))
+        if precharge not in leakage:
+            raise LibertyError(f"{cell.name}: no leakage of the precharge state")
+        idle = leakage[precharge]
+        output_energy, input_energy = energies(cell, result["points"], idle, result["chosen"])
     else:
         caps, arcs, output_energy, input_energy = {}, {}, {}, {}
+    out.append(f"    area : {fmt(area)};")
     out.append(f"    cell_leakage_power : {fmt(sum(leakage.values()) / len(leakage) * pj)};")
     for state, power in sorted(leakage.items()):
         if state:

@@ -1,3 +1,4 @@
+import math
 from bisect import bisect_left
 
 
@@ -5,15 +6,65 @@ class MeasureError(ValueError):
     pass
 
 
+def interpolate(time, wave, i, level):
+    """Time in [time[i - 1], time[i]] at which wave passes level, from the quadratic
+    through that interval and its nearer neighbour sample, or linear where the
+    quadratic turns inside the interval."""
+    t0, t1 = time[i - 1], time[i]
+    a, b = wave[i - 1], wave[i]
+    linear = t0 + (level - a) * (t1 - t0) / (b - a)
+    if len(time) < 3:
+        return linear
+    k = i + 1 if i + 1 < len(time) and (i < 2 or time[i + 1] - t1 <= t0 - time[i - 2]) else i - 2
+    if k < 0:
+        return linear
+    points = sorted([(time[i - 1], a), (time[i], b), (time[k], wave[k])])
+    (x0, y0), (x1, y1), (x2, y2) = [(t - t0, y - level) for t, y in points]
+    # y(x) = p x^2 + q x + r through the three samples, x from t0
+    d01, d12 = (y1 - y0) / (x1 - x0), (y2 - y1) / (x2 - x1)
+    p = (d12 - d01) / (x2 - x0)
+    q = d01 - p * (x0 + x1)
+    r = y0 - p * x0 * x0 - q * x0
+    if abs(p) * (t1 - t0) ** 2 < 1e-12 * (abs(a) + abs(b) + abs(level) + 1e-30):
+        return linear
+    disc = q * q - 4 * p * r
+    if disc < 0:
+        return linear
+    roots = [(-q + sign * math.sqrt(disc)) / (2 * p) for sign in (1, -1)]
+    inside = [x for x in roots if 0 <= x <= t1 - t0]
+    if len(inside) != 1:
+        return linear
+    # the quadratic must be monotonic over the interval, or it is no better than a line
+    turn = -q / (2 * p)
+    if 0 < turn < t1 - t0:
+        return linear
+    return t0 + inside[0]
+
+
+def crossings(time, wave, level, after, before):
+    """Times in [after, before) at which wave passes level, in either sense."""
+    found = []
+    start = max(bisect_left(time, after), 1)
+    for i in range(start, len(time)):
+        if time[i - 1] >= before:
+            break
+        a, b = wave[i - 1], wave[i]
+        if (a < level <= b) or (a > level >= b):
+            t = interpolate(time, wave, i, level)
+            if after <= t < before:
+                found.append(t)
+    return found
+
+
 def crossing(time, wave, level, after, before, rising):
-    """First time in [after, before) at which wave crosses level, interpolated."""
+    """First time in [after, before) at which wave crosses level in the given sense."""
     start = max(bisect_left(time, after), 1)
     for i in range(start, len(time)):
         if time[i - 1] >= before:
             break
         a, b = wave[i - 1], wave[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            t = time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a)
+            t = interpolate(time, wave, i, level)
             if after <= t < before:
                 return t
     sense = "rise" if rising else "fall"
@@ -58,4 +109,3 @@ def edge(time, wave, vdd, after, before, rising, low=0.2, high=0.8):
     t_first = crossing(time, wave, first * vdd, after, before, rising)
     t_second = crossing(time, wave, second * vdd, t_first, before, rising)
     return mid, t_second - t_first
-

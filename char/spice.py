@@ -57,29 +57,36 @@ def header(corner, title):
     ])
 
 
-def pwl(points):
-    """A PWL source body from (time, value) pairs in ascending time."""
+def pwl(points, digits=6):
+    """A PWL source body from (time, value) pairs in ascending time, times to the
+    given digits after the point."""
     times = [t for t, _ in points]
     if any(b < a for a, b in zip(times, times[1:])):
         raise ValueError("PWL times must not decrease")
-    body = " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+    body = " ".join(f"{t:.{digits}e} {v:.6g}" for t, v in points)
     return f"pwl({body})"
 
 
 def run(folder, deck):
     """Run one deck in its own folder on one thread; return the log text."""
+    return run_timed(folder, deck)[0]
+
+
+def run_timed(folder, deck):
+    """run(), also returning the processor seconds that ngspice took."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=kit() / "osdi"))
     (folder / "deck.sp").write_text(deck)
-    done = subprocess.run(
-        ["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-        env={**os.environ, "OMP_NUM_THREADS": "1"},
-    )
-    log = done.stdout + done.stderr
-    (folder / "ngspice.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError(f"{folder}: ngspice exited {done.returncode}: {tail(log)}")
+    # the child is reaped with wait4 for its own processor time, so its output goes to a file
+    with open(folder / "ngspice.log", "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", "deck.sp"], cwd=folder, stdout=out,
+                                   stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    log = (folder / "ngspice.log").read_text()
+    if process.returncode != 0:
+        raise SimulationError(f"{folder}: ngspice exited {process.returncode}: {tail(log)}")
     # a warning can mean a dropped deck line, so none is accepted
     echoed = re.compile(r"^\s*Circuit:")
     problem = re.search(r"(?im)^.*(timestep too small|singular matrix|no convergence|"
@@ -87,7 +94,7 @@ def run(folder, deck):
                         "\n".join(line for line in log.splitlines() if not echoed.match(line)))
     if problem:
         raise SimulationError(f"{folder}: {problem.group(0).strip()}")
-    return log
+    return log, usage.ru_utime + usage.ru_stime
 
 
 def tail(text, lines=5):

@@ -80,7 +80,7 @@ minor     a budget, a bound or the wording of the plan
      - One transient an arc and point at a 1 ps step came to about 90 minutes.
      - minor
      - One transient a (slew, load) point holds every arc, ngspice chooses its step under 5 ps, and setup and hold take six bisection steps.
-     - char/characterise.py. Each CI run prints the time of its stage "build, extract, characterise". Setup and hold are open with ectel_dff_1.
+     - char/characterise.py, which now takes the schedule of DR-44 and lets ngspice choose its step under 20 ps. Each CI run prints the time of its stage "build, extract, characterise". Setup and hold are open with ectel_dff_1.
    * - DR-13
      - With VPW held by an ideal source the tap bench sees no difference with or without the tap.
      - major
@@ -231,6 +231,56 @@ minor     a budget, a bound or the wording of the plan
      - major
      - The window ends at 90% of the slowest swing, currents are integrated with gear, and the report adds the bulk current.
      - reports/quiet.py and the bench quiet_buf_1 end the window at 90% of the latest swing, integrate with gear and report the bulk current. tests/test_quiet.py::test_window_ends_at_the_latest_rail_in_both_orders, and test_second_deck_refuses_a_window_cut_at_half_swing against tests/cases/second_quiet.sp. The AND, XOR and flip-flop join the report when drawn (library:report:quiet_neighbour).
+   * - DR-43
+     - With each pair driven through an ectel_buf_1 the stack's fight against its precharge adds the same charge to every value and dilutes ned_pct.
+     - major
+     - The balance benches run ideal drive and chain drive and judge every figure on the worse of the two.
+     - Open: the balance benches of ectel_and2_1 and ectel_xor2_1 (ectel:spec:ned_and2_1, ned_xor2_1) and library:bench:chain_drive.
+   * - DR-44
+     - A cycle set chosen at the grid's corners misses a side state that is slowest only inside the grid, and a rule that keeps every cycle holding a slowest state keeps all of them.
+     - major
+     - The fewest cycles that reproduce every corner entry within 0.5 % or 0.5 ps run at the other points, and an interior point that runs every cycle fails the build beyond 1 % or 1 ps.
+     - char/characterise.py (``choose``, ``check_interior``) in every ``make lib``, which prints the chosen cycles of each cell and corner. tests/test_schedule.py: test_choice_takes_the_slower_cycle_in_either_order, test_choice_takes_the_first_cycle_within_its_tolerance, test_choice_covers_every_arc_of_every_corner, test_interior_entry_against_the_chosen_cycles (1.1 % off fails, 0.9 % passes), test_interior_entry_within_a_picosecond_passes and the runs missing a cycle. The equivalence run of doc/library.md (Schedule) compared every delay and slew entry of ectel_and2_1 at tt and ss with every cycle at the first schedule's gaps and step, and tests/test_schedule_ngspice.py::test_reduced_schedule_on_a_small_grid repeats it on a 2 x 2 grid of ectel_buf_1 in every CI run.
+   * - DR-45
+     - Delays depend on the spacing of the characteriser's events, and with shorter gaps an edge still moving or a glitch ahead of the swing passes the old settle check.
+     - major
+     - The spacing is part of the stated condition and written in the Liberty file. Every output must lie within 2 % of its rail at the end of each gap, and an edge is measured only on its one monotonic swing.
+     - char/tel.py (``measure``, ``swing``) on every point, and the comment at the head of each cell of lib/\*.lib, which tests/test_lib_second_sim.py and char/interpolation.py read back. tests/test_char.py: test_glitch_ahead_of_the_swing (0.3 V fails, 0.1 V passes), test_glitch_on_an_output_that_holds, test_output_short_of_its_rail_at_the_end_of_the_gap (3 % fails, 1 % passes), test_settling_time_of_a_synthetic_edge and test_settling_time_of_a_supply_tail against a hand calculation. tests/test_schedule.py: the fitted gap of a linear law, the steeper slope in either order, four corners needed, and the stated spacing read back or refused when garbled.
+   * - DR-46
+     - The XOR's widened pull-down passes both rows when the evaluation spread mixes the orders of arrival.
+     - major
+     - eval_spread_pct is taken for each order of arrival and the worst is reported.
+     - Open: the balance benches of ectel_and2_1 and ectel_xor2_1 and their fault entries (library:fault rows). reports/first_wave.py already reports the spread of each order apart.
+   * - DR-47
+     - Liberty energy subtracts the DC leakage of states in which a dynamic node floats, which gives negative input energies that change with the gap.
+     - major
+     - Leakage groups only for the states in which every node is driven or held, and every energy takes off the precharge state's leakage over its window.
+     - char/characterise.py (``static_job`` over ``tel.held_states``) and char/liberty.py (``energies``). The arcs check of ``signoff run`` simulates the leakage states of every logic cell again. tests/test_schedule_ngspice.py::test_energy_does_not_depend_on_the_gap runs ectel_and2_1 at 50 ps and 2 fF with its stated gap and twice it and holds every energy within 3 % or 0.1 fJ, and test_energy_less_the_leakage_of_each_state_depends_on_the_gap refuses the old rule on the same runs. tests/test_schedule.py::test_held_states and test_energy_takes_the_precharge_leakage_over_the_window.
+   * - DR-48
+     - A chain drive of one buffer is the least fight a gate can see.
+     - major
+     - The chain drive is two buffers deep, and the datasheet gives the charge at depths one and two and at the cell's plateau in a cone.
+     - Open: the balance benches and the cone bench (library:bench:chain_drive, library:view:datasheet).
+   * - DR-49
+     - The characterisation budget cannot close with the plan's measures.
+     - minor
+     - Ceilings per cell in accepted time points, summed against the share, and a stated first cut to 6 slews by 5 loads.
+     - char/cells.toml states a ceiling for each logic cell and ``make lib`` prints the accepted time points and core-seconds of each cell and corner and fails past a ceiling. tests/test_schedule.py::test_cell_past_its_ceiling_fails (1001 against 1000), test_cell_at_its_ceiling_passes and test_cell_without_a_ceiling_is_refused. tests/test_schedule_ngspice.py::test_accepted_time_points_against_ngspice compares the count of one run with ngspice's own. The ceilings sum to 1.175 million points a corner against about 5 million for the whole share, so the grid keeps 8 slews by 5 loads.
+   * - DR-50
+     - A cone's charge grows without bound when a precharged node loses its fight.
+     - critical
+     - Every cell holds each output low at the DC fight point, and an own check refuses the buffer with its precharge PMOS at half width.
+     - Open: the fight-point check and the cone bench of the sizing issue.
+   * - DR-51
+     - The drawn AND and XOR lose their fight when all four input rails are high.
+     - critical
+     - The precharge PMOS of those nodes are widened and the cells redrawn, and a cone bench of every logic cell must level off.
+     - Open: the fight-point sizing of the AND and XOR and the cone bench.
+   * - DR-52
+     - A check at tt and ss misses the fs corner that decides the fight, and a bare switching-point rule has no margin.
+     - critical
+     - Every output below 10 % of VDD at the fight point at tt, ss and fs, and the cone bench at fs too.
+     - Open: the fight-point check and the cone bench at fs.
    * - local delay cells
      - An encoder and a flip-flop on delay cells 10% apart move the sampling edge by more than a gate delay.
      - critical

@@ -234,13 +234,13 @@ def test_overlap_limit_from_a_garbled_fall_raises(value):
 
 
 def test_overlap_limit_from_the_committed_slow_liberty():
-    # slew index 1 (50 ps), load index 1 (2 fF, nearest to A's 3.37 fF), CK to Y
-    # cell_fall 0.103128 ns, + 0.05 skew + 0.05 margin = 0.203128, up to 0.204
+    # slew index 1 (50 ps), load index 1 (2 fF, nearest to A's 3.37 fF), ectel_xor2_1
+    # CK to Y cell_fall 0.1283 ns, + 0.05 skew + 0.05 margin = 0.2283, up to 0.229
     lib = liberty.read(ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
     assert specify.point(lib) == (1, 1)
     limit, (fall, cell, pin) = specify.overlap_limit(lib)
-    assert (fall, cell, pin) == (0.103128, "ectel_buf_1", "Y")
-    assert limit == pytest.approx(0.204, abs=1e-9)
+    assert (fall, cell, pin) == (0.1283, "ectel_xor2_1", "Y")
+    assert limit == pytest.approx(0.229, abs=1e-9)
 
 
 def run_specify(tmp_path, model, slow):
@@ -259,7 +259,7 @@ def test_command_writes_the_limit_of_the_slow_liberty(tmp_path):
     model.write_text(re.sub(r"overlap_limit = [0-9.]+;", "overlap_limit = 9.999;", text))
     result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
     assert result.returncode == 0, result.stderr
-    assert "  parameter overlap_limit = 0.204;\n" in out.read_text()
+    assert "  parameter overlap_limit = 0.229;\n" in out.read_text()
 
 
 def test_command_fails_on_a_missing_slow_liberty(tmp_path):
@@ -269,14 +269,14 @@ def test_command_fails_on_a_missing_slow_liberty(tmp_path):
 
 
 def test_cell_not_in_the_liberty_gets_the_limit_and_no_specify_block(tmp_path):
-    model = tmp_path / "ectel_and2_1.v"
-    text = (ROOT / "verilog" / "ectel_and2_1.v").read_text()
+    model = tmp_path / "ectel_and2_9.v"
+    text = (ROOT / "verilog" / "ectel_and2_1.v").read_text().replace("module ectel_and2_1", "module ectel_and2_9")
     model.write_text(re.sub(r"overlap_limit = [0-9.]+;", "overlap_limit = 9.999;", text))
     result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
     assert result.returncode == 0, result.stderr
     assert "ectel_typ_1p20V_25C.lib, so the model has no specify block" in result.stdout
     written = out.read_text()
-    assert "  parameter overlap_limit = 0.204;\n" in written
+    assert "  parameter overlap_limit = 0.229;\n" in written
     assert "  specify\n" not in written and written.endswith("\nendmodule\n")
 
 
@@ -334,8 +334,11 @@ def test_liberty_round_trip():
                            for pin in ("CK", "A", "A_N") for rising in (True, False)],
                 "energy": []}
     idle = (("A", 0), ("A_N", 0), ("CK", 0))
-    results = {cell.name: {"points": points, "static": ({"VPW": 3e-15}, {idle: 2e-9})}}
+    spacing = tel.Spacing(1.5, 0.25e-9, 20e3)
+    results = {cell.name: {"points": points, "static": ({"VPW": 3e-15}, {idle: 2e-9}),
+                           "spacing": spacing, "chosen": {0, 1}}}
     text = liberty.write({cell.name: cell}, results, "tt", SLEWS, LOADS, (0, 0), {cell.name: 10.5})
+    assert liberty.spacing(text, cell.name) == spacing
 
     lib = liberty.parse(text)
     read = lib.one("cell", "ectel_buf_1")
@@ -441,5 +444,76 @@ def test_output_stuck_low_raises():
     events, _, _, _ = tel.schedule(cell, SLEW, LOAD, VDD)
     number = next(n for n, event in enumerate(events) if event.pins == ["A"])
     wave, events, ramp, gap = transient(cell, skip=(number, "Y"))
-    with pytest.raises(MeasureError, match="Y at 0.000 V after eval"):
+    with pytest.raises(MeasureError, match="Y at 0.000 V at the end of the gap after eval"):
         tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+
+
+def edited(cell, output, pins, change):
+    """A transient whose output wave is changed around the edge after the event that moves pins."""
+    wave, events, ramp, gap = transient(cell)
+    event = next(event for event in events if event.pins == pins)
+    time, level = wave["time"], wave[f"v({output.lower()})"]
+    for k, t in enumerate(time):
+        level[k] = change(t - event.time, level[k], gap)
+    return wave, events, ramp, gap
+
+
+def glitch(height):
+    """A triangle of the given height 10 to 30 ps after the input starts, ahead of the swing."""
+    return lambda t, v, gap: v + height * max(0.0, 1 - abs(t - 20e-12) / 10e-12)
+
+
+@pytest.mark.parametrize("height, fails", [(0.3, True), (0.1, False)])
+def test_glitch_ahead_of_the_swing(height, fails):
+    cell = buffer()
+    wave, events, ramp, gap = edited(cell, "Y", ["A"], glitch(height))
+    if fails:
+        with pytest.raises(MeasureError, match="Y crosses 10% of the supply 3 times"):
+            tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+    else:
+        tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+
+
+def test_glitch_on_an_output_that_holds():
+    cell = buffer()
+    wave, events, ramp, gap = edited(cell, "Y_N", ["A"], glitch(0.3))
+    with pytest.raises(MeasureError, match="Y_N crosses 10% of the supply .* where it holds"):
+        tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+
+
+@pytest.mark.parametrize("share, fails", [(0.97, True), (0.99, False)])
+def test_output_short_of_its_rail_at_the_end_of_the_gap(share, fails):
+    cell = buffer()
+
+    def short(t, v, gap):
+        return v * share if 0.6 * gap <= t <= gap else v
+
+    wave, events, ramp, gap = edited(cell, "Y", ["A"], short)
+    if fails:
+        with pytest.raises(MeasureError, match="Y at 1.164 V at the end of the gap"):
+            tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+    else:
+        tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+
+
+def test_settling_time_of_a_synthetic_edge():
+    cell = buffer()
+    wave, events, ramp, gap = transient(cell)
+    found = tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+    # the swing ends DELAY + ramp after the event starts, and no supply current flows
+    length = SLEW / 0.6
+    assert max(found["settle"]) == pytest.approx(ramp / 2 + DELAY + length / 2, abs=2.5e-12)
+
+
+def test_settling_time_of_a_supply_tail():
+    cell = buffer()
+    wave, events, ramp, gap = transient(cell)
+    event = next(event for event in events if event.pins == ["A"])
+    number = events.index(event)
+    current, tau = 10e-6, 100e-12
+    wave["i(vvdd)"] = [-current * math.exp(-(t - event.time) / tau) if event.time <= t < event.time + gap
+                       else 0.0 for t in wave["time"]]
+    found = tel.measure(cell, wave, events, ramp, gap, VDD, LOAD)
+    # charge still to come is current * tau * exp(-t / tau)
+    expected = tau * math.log(current * tau / tel.SETTLE_CHARGE)
+    assert found["settle"][number] == pytest.approx(expected, abs=3e-12)

@@ -1,6 +1,7 @@
 import math
 import shutil
 import sys
+import time
 from pathlib import Path
 
 import pytest
@@ -65,12 +66,18 @@ def static(tmp_path):
 
 
 def edit_log(monkeypatch, edit):
-    real = spice.run
-    monkeypatch.setattr(spice, "run", lambda folder, deck: edit(real(folder, deck)))
+    real = spice.run_timed
+
+    def run(folder, deck):
+        log, seconds = real(folder, deck)
+        return edit(log), seconds
+
+    monkeypatch.setattr(spice, "run_timed", run)
 
 
 def test_tap_leakage_read(tmp_path):
-    caps, leakage = static(tmp_path)
+    caps, leakage, accepted, seconds = static(tmp_path)
+    assert accepted > 0 and seconds > 0
     assert list(leakage) == [()]
     assert 0 < leakage[()] < 1e-6 and math.isfinite(leakage[()])
     assert 1e-15 < caps["VPW"] < 1e-12
@@ -98,3 +105,9 @@ def test_repeated_leakage_line_raises(tmp_path, monkeypatch):
     edit_log(monkeypatch, repeat)
     with pytest.raises(spice.SimulationError, match="no single leakage figure"):
         static(tmp_path)
+
+
+def test_processor_seconds_of_a_run(tmp_path):
+    start = time.monotonic()
+    _, seconds = spice.run_timed(tmp_path / "run", (CASES / "char_rc.sp").read_text())
+    assert 0 < seconds <= time.monotonic() - start

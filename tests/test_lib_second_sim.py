@@ -235,22 +235,22 @@ def leakage_state(when, library):
 def ck_rise_energy(tmp_path, corner, path, rail_rises=True, cut_short=False):
     """Internal energy of a CK rise with A rising at the same edge, from the supply alone.
 
-    The window and the terms taken off are the characteriser's: the load's CV2 when
-    Y rises and the leakage of the state the edge leaves, over the settling window."""
+    The window and the terms taken off are the characteriser's: the stated event
+    spacing, the load's CV2 when Y rises and the precharge state's leakage over
+    the window."""
     slew, load = grid(LIBRARIES[corner])
     vdd = spice.CORNERS[corner]["vdd"]
     start, ramp = 1e-9, slew / 0.6
-    window = 2e-9 + 4 * ramp + load * 50e3
+    window = liberty.spacing(LIBRARIES[corner].read_text(), "ectel_buf_1").gap(ramp, load)
     rise = f"pwl(0 0 {start:.6e} 0 {start + ramp:.6e} {vdd})"
     end = start + window
-    stop = end - 0.5e-9 if cut_short else end + 0.1e-9
+    stop = end - 0.5 * window if cut_short else end + 0.1e-9
     log = simulate(tmp_path, "second_ck_rise_energy.sp", corner, netlist=path, load=load,
                    start=f"{start:.6e}", rise_end=f"{start + ramp:.6e}",
                    a=rise if rail_rises else "0", end=f"{end:.6e}", stop=f"{stop:.6e}")
     found = measures(log, ["q_edge", "y_end"])
     rose = found["y_end"] > vdd / 2
-    state = "A & !A_N & CK" if rail_rises else "!A & !A_N & CK"
-    leakage = leakage_state(state, LIBRARIES[corner])
+    leakage = leakage_state("!A & !A_N & !CK", LIBRARIES[corner])
     supply = -vdd * found["q_edge"]
     return {"energy": supply - rose * load * vdd ** 2 - leakage * window,
             "supply": supply, "rose": rose}
@@ -308,8 +308,9 @@ def midpoint_errors(tmp_path, scale=1.0, slew_factor=1.0):
     coarse_tables = {key: [[scale * v for v in row] for row in rows]
                      for key, rows in coarse_tables.items()}
     slew, load = MIDPOINT
+    spacing = liberty.spacing(TYPICAL.read_text(), cell.name)
     simulated = interpolation.simulate(cell, "tt", netlist("ectel_buf_1"), tmp_path / "midpoint",
-                                       slew * slew_factor, load)
+                                       slew * slew_factor, load, spacing)
     return interpolation.errors(simulated, coarse_slews, loads, coarse_tables, slew, load)
 
 
@@ -378,7 +379,7 @@ def test_interpolation_fails_without_its_netlist(tmp_path):
     slew, load = MIDPOINT
     with pytest.raises(spice.SimulationError, match="include"):
         interpolation.simulate(buffer_cell(), "tt", tmp_path / "ectel_buf_1.spice",
-                               tmp_path / "midpoint", slew, load)
+                               tmp_path / "midpoint", slew, load, tel.Spacing(1.2, 0.2e-9, 20e3))
 
 
 def test_interpolation_fails_on_an_arc_missing_from_the_tables():

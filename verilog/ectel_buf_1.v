@@ -5,7 +5,7 @@ module ectel_buf_1 (Y, Y_N, A, A_N, CK, VPW);
   input A, A_N, CK, VPW;
 
   // ns, written by char/specify.py from the slow Liberty
-  parameter overlap_limit = 0.204;
+  parameter overlap_limit = 0.229;
 
   // a data rail high overlap_limit after CK fell outlasts any driver's
   // precharge and fights this one, so both rails are X until CK rises

@@ -5,7 +5,7 @@ module ectel_xor2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
   input A, A_N, B, B_N, CK, VPW;
 
   // ns, written by char/specify.py from the slow Liberty
-  parameter overlap_limit = 0.204;
+  parameter overlap_limit = 0.229;
 
   // a data rail high overlap_limit after CK fell outlasts any driver's
   // precharge and fights this one, so both rails are X until CK rises
@@ -22,4 +22,18 @@ module ectel_xor2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
 
   assign Y = overlap & !CK ? 1'bx : CK & (A & B_N | A_N & B);
   assign Y_N = overlap & !CK ? 1'bx : CK & (A & B | A_N & B_N);
+
+  // specify block written by char/specify.py from ectel_typ_1p20V_25C.lib
+  specify
+    (A => Y) = 0.0872;
+    (A => Y_N) = 0.0887;
+    (A_N => Y) = 0.0864;
+    (A_N => Y_N) = 0.0860;
+    (B => Y) = 0.0907;
+    (B => Y_N) = 0.0901;
+    (B_N => Y) = 0.0911;
+    (B_N => Y_N) = 0.0905;
+    (CK => Y) = (0.0903, 0.0869);
+    (CK => Y_N) = (0.0902, 0.0861);
+  endspecify
 endmodule

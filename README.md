@@ -7,8 +7,8 @@ ectel is a library of time-enclosed dual-rail (TEL) cells for IHP SG13G2. The ce
 | cell | function | size (um) | state |
 |---|---|---|---|
 | ectel_buf_1 | Y = CK·A, Y_N = CK·A_N | 7.20 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
-| ectel_and2_1 | Y = CK·A·B, Y_N = CK·(A_N·(B + B_N) + A·B_N) | 7.68 x 7.56 | drawn, DRC and LVS clean, no Liberty yet |
-| ectel_xor2_1 | Y = CK·(A·B_N + A_N·B), Y_N = CK·(A·B + A_N·B_N) | 8.16 x 7.56 | drawn, DRC and LVS clean, no Liberty yet |
+| ectel_and2_1 | Y = CK·A·B, Y_N = CK·(A_N·(B + B_N) + A·B_N) | 7.68 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
+| ectel_xor2_1 | Y = CK·(A·B_N + A_N·B), Y_N = CK·(A·B + A_N·B_N) | 8.16 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
 | ectel_tapiso_1 | pocket tap with 45 fF of MOS capacitance on VPW | 7.68 x 7.56 | drawn, DRC and LVS clean, Liberty at tt and ss |
 
 The other cells of the library (flip-flop, OR, drive 2, encoder, decoder, delay and load cells) are not drawn yet. `signoff/pending` lists every cell, bench, check and fault that is still open.
@@ -35,7 +35,7 @@ doc/library.md describes the frame, the pins, the timing and power views, the Ve
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make quiet` writes the quiet-neighbour report of ectel_buf_1 beside sg13g2_buf_1, and2_1, xor2_1 and dfrbp_1, `make firstwave` times both waves of ectel_and2_1 and ectel_xor2_1 for every input value in both orders of arrival, `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make quiet` writes the quiet-neighbour report of ectel_buf_1 beside sg13g2_buf_1, and2_1, xor2_1 and dfrbp_1, `make firstwave` times both waves of ectel_and2_1 and ectel_xor2_1 for every input value in both orders of arrival, `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation for the three logic cells, `make equivalence` compares the built Liberty of ectel_and2_1 with every cycle at the first schedule's gaps and step, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

@@ -119,48 +119,115 @@ The Liberty files are written by `char/characterise.py` from the netlists of `si
 | lib/ectel_typ_1p20V_25C.lib | tt | 1.2 V, 25 C | mos_tt, res_typ, cap_typ |
 | lib/ectel_slow_1p08V_125C.lib | ss | 1.08 V, 125 C | mos_ss, res_wcs, cap_wcs |
 
-Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew. `make interpolation` runs the characteriser's own transient for ectel_buf_1 at tt at the geometric midpoints of the grid, with and without those slews, and prints the largest error of every arc's delay and slew against linear interpolation of the committed typical tables. Its run on this commit (40 transients) gave:
+Delays are taken at 50% of the supply and slews from 20% to 80%, driven by straight ramps. The tables index the related pin's slew (0.02, 0.05, 0.08, 0.12, 0.2, 0.3, 0.5 and 0.75 ns) and the load on each output (0.5, 2, 6, 20 and 60 fF). The two outputs carry the same load in every run. The slews 0.08, 0.2 and 0.5 ns were added because delay is concave in slew.
 
-| grid | midpoints | largest delay error | largest slew error |
+### Cycles and schedule
+
+Each (slew, load) point is one ngspice transient of TEL cycles, and every cycle starts from precharge. A cycle raises CK, then the first-wave rail of each pair and the second-wave rail of each pair one at a time in the same order, and lowers CK with every data rail. A cell has one such cycle for every input value in every order of arrival of its pairs, and one more for every value with its first-wave rails rising at the CK edge: 4 cycles for ectel_buf_1 and 12 for ectel_and2_1 and ectel_xor2_1.
+
+The characteriser works in three steps for each cell and corner.
+
+1. The four corners of the grid run every cycle with the spacing of the first schedule (2 ns + 4 ramps + 50 kOhm times the load). For each event the settling time runs until every output lies within 0.5% of the supply of its level at the end of the gap and less than 0.02 fC of supply charge is still to come. The spacing a · ramp + b + R · load is fitted to the longest settling time of each run, with the steeper slope along each axis and the least offset that covers all four, and stretched by 1.25.
+2. The four corners run every cycle again at the fitted spacing. The fewest cycles whose slowest entries reproduce every delay and slew entry of the four runs within 0.5% or 0.5 ps, and that hold an event for every energy table, are chosen (DR-44). Among sets of equal size the first in the order of the cycles is taken.
+3. The interior point (50 ps, 2 fF), from which the Verilog delays are taken and the pin capacitances, runs every cycle. The other 35 points run the chosen cycles only. The build fails when an interior entry over every cycle differs from that over the chosen cycles by more than 1% and by more than 1 ps.
+
+A rising input lifts floating stack nodes above VDD, and they decay during the gap, so delays depend on the spacing by about 1% (DR-45). The spacing is therefore part of the condition of every table, and a comment at the head of each cell of the Liberty file states it. ngspice takes its own step within 20 ps, and crossings are found by quadratic interpolation through the two samples around them and the nearer neighbouring sample. At the end of each gap every output must lie within 2% of the supply of its rail. An output that switches must cross 10, 20, 50, 80 and 90% of the supply exactly once within its gap, and one that holds must cross neither 10% nor 90%, so a glitch fails the point instead of setting a slew. A run whose results miss a cycle it was scheduled to hold fails as well.
+
+`make lib` on this commit chose the following spacings and cycles. The cycles are numbered in the order of char/tel.py's `cycles`: for each value from 1 down to 0 of every pair, the orders of arrival with the A pair first, then the B pair first, then the cycle with the first wave at the CK edge.
+
+| cell | corner | spacing | chosen cycles |
 |---|---|---|---|
-| without 0.08, 0.2 and 0.5 ns | 16 | +3.99% (CK to Y_N fall), +7.79 ps (A to Y rise) | -3.82%, -1.66 ps |
-| with them | 28 | +1.64% (CK to Y_N fall), +3.25 ps | -2.06%, -2.12 ps |
+| ectel_buf_1 | tt | 1.150 · ramp + 0.116 ns + 20.69 kOhm · load | 3 of 4 (0, 1, 3) |
+| ectel_buf_1 | ss | 1.098 · ramp + 0.178 ns + 30.42 kOhm · load | 3 of 4 (0, 1, 3) |
+| ectel_and2_1 | tt | 2.738 · ramp + 1.212 ns + 32.08 kOhm · load | 8 of 12 (0, 1, 2, 4, 5, 6, 8, 9) |
+| ectel_and2_1 | ss | 2.782 · ramp + 1.230 ns + 34.57 kOhm · load | 8 of 12 (0, 1, 2, 4, 5, 6, 8, 9) |
+| ectel_xor2_1 | tt | 2.598 · ramp + 1.187 ns + 31.61 kOhm · load | 8 of 12 (0, 1, 2, 3, 5, 6, 7, 9) |
+| ectel_xor2_1 | ss | 2.544 · ramp + 1.162 ns + 33.19 kOhm · load | 10 of 12 (0, 1, 2, 3, 5, 6, 7, 8, 9, 11) |
 
-A new cell should be run the same way. tests/test_lib_second_sim.py runs one midpoint in every CI run and holds its errors under 5%.
+In ectel_and2_1 at tt the slowest entries of A to Y_N, B to Y_N, B_N to Y_N and CK to Y rising each lie in one cycle only, so at least four cycles run at every point. The offset of the two-input cells is set by the supply charge still to come, which decays slowly where a lifted stack node returns charge into VDD through its precharge PMOS.
+
+### Cost
+
+The characteriser prints the accepted time points of each cell and corner, summed over every run of the cell, and the processor time of its ngspice runs. The count is that of the rows ngspice writes, which is its own count of accepted time points, and does not depend on the machine. char/cells.toml states a ceiling for each logic cell, about a tenth above its larger count, and the build fails when a cell passes it (DR-49). The ceilings sum to 1.175 million points a corner. At about 0.35 ms of one core a point, as in the runs below, the build stage's 20 minutes on two cores hold about 6.8 million, so the grid keeps 8 slews by 5 loads.
+
+The first schedule's figures come from the equivalence runs below, which run every cycle at every point with its gaps and a 5 ps step. Processor seconds are those of the ngspice runs on an otherwise idle machine of 8 cores.
+
+| cell | corner | first schedule: points | core-seconds | this schedule: points | core-seconds | share of core time |
+|---|---|---|---|---|---|---|
+| ectel_buf_1 | tt | 568871 | 122 | 76097 | 30 | 25% |
+| ectel_buf_1 | ss | 564413 | 121 | 77368 | 31 | 26% |
+| ectel_and2_1 | tt | 2455686 | 681 | 471198 | 154 | 23% |
+| ectel_and2_1 | ss | 2439641 | 685 | 466899 | 169 | 25% |
+| ectel_xor2_1 | tt | 2455521 | 758 | 475159 | 163 | 22% |
+| ectel_xor2_1 | ss | 2439244 | 784 | 517376 | 191 | 24% |
+
+About a fifth of the new schedule's time goes to the settling runs of step 1, which keep the first schedule's long gaps.
+
+### Equivalence of the schedules
+
+`make equivalence` runs `char/equivalence.py`, which runs every cycle at every grid point with the first schedule's gaps and 5 ps step and compares every delay and slew entry of the built Liberty with it. Its run on this commit (the same script, run once for each cell and corner) gave:
+
+| cell | corner | entries | largest difference (ps) | largest difference (%) | median (ps, %) |
+|---|---|---|---|---|---|
+| ectel_and2_1 | tt | 800 | 0.644 (B to Y rise delay, 0.75 ns, 60 fF) | 0.749 (A to Y_N rise slew, 0.75 ns, 6 fF) | 0.065, 0.055 |
+| ectel_and2_1 | ss | 800 | 1.115 (B to Y rise delay, 0.75 ns, 60 fF) | 0.856 (CK to Y_N rise slew, 0.75 ns, 6 fF) | 0.126, 0.064 |
+| ectel_xor2_1 | tt | 960 | 0.591 (CK to Y fall slew, 0.75 ns, 20 fF) | 1.102 (B to Y rise slew, 0.5 ns, 0.5 fF) | 0.103, 0.086 |
+| ectel_xor2_1 | ss | 960 | 0.916 (A_N to Y_N rise delay, 0.75 ns, 20 fF) | 0.912 (CK to Y_N rise slew, 0.75 ns, 6 fF) | 0.201, 0.109 |
+| ectel_buf_1 | tt | 480 | 0.465 (CK to Y fall slew, 0.02 ns, 60 fF) | 0.548 (A to Y rise slew, 0.75 ns, 6 fF) | 0.027, 0.025 |
+| ectel_buf_1 | ss | 480 | 0.600 (A_N to Y_N rise slew, 0.75 ns, 6 fF) | 0.889 (the same entry) | 0.063, 0.042 |
+
+No entry differs by more than 1% and by more than 1 ps. tests/test_schedule_ngspice.py repeats the comparison on a 2 x 2 grid of ectel_buf_1 in every CI run and refuses a delay 2% slower and a slew of the other edge.
+
+### Interpolation
+
+`make interpolation` runs the characteriser's transient of every cycle, at the stated spacing, for each logic cell at tt at the geometric midpoints of the grid, with and without the added slews, and prints the largest error of every arc's delay and slew against linear interpolation of the committed typical tables. Its run on this commit gave:
+
+| cell | grid | midpoints | largest delay error | largest slew error |
+|---|---|---|---|---|
+| ectel_buf_1 | without 0.08, 0.2 and 0.5 ns | 16 | +4.01% (CK to Y_N fall), +7.83 ps (A_N to Y_N rise) | -3.80%, -1.64 ps (CK to Y_N fall) |
+| ectel_buf_1 | with them | 28 | +1.65%, +3.23 ps (CK to Y_N fall) | -2.03% (A_N to Y_N rise), -2.14 ps (CK to Y_N fall) |
+| ectel_and2_1 | without | 16 | +5.19%, +9.88 ps (A_N to Y_N rise) | -3.60% (CK to Y fall), -3.09 ps (A_N to Y_N rise) |
+| ectel_and2_1 | with them | 28 | +2.29%, +5.27 ps (A_N to Y_N rise) | -3.50%, -3.82 ps (A_N to Y_N rise) |
+| ectel_xor2_1 | without | 16 | +4.89% (A_N to Y rise), +10.24 ps (A to Y_N rise) | -3.79% (A_N to Y_N rise), -3.57 ps (A to Y_N rise) |
+| ectel_xor2_1 | with them | 28 | +2.28% (A to Y rise), +5.57 ps (A to Y_N rise) | -3.64% (A_N to Y_N rise), -4.36 ps (A to Y_N rise) |
+
+The largest errors of the two-input cells lie at the 0.39 to 0.61 ns slews, where the midpoint runs every cycle and the tables hold the chosen ones, so up to about 1% of an error is the choice of cycles and not the interpolation.
+
+tests/test_lib_second_sim.py runs one midpoint of ectel_buf_1 in every CI run and holds its errors under 5%.
 
 ### Arcs
 
-One transient at each slew and load runs four TEL cycles of ectel_buf_1. Two carry a 1 (A before A_N) and a 0 (A_N before A) after CK has risen alone, and two more carry the same values with the first-wave rail rising at the CK edge. A cell of two input pairs gets every value in both orders of arrival. Every table entry is the slowest of the cycles in which that arc occurs, so the evaluation arc of a rail covers both its first-wave and its second-wave arrival. After every edge each output must follow its function, and a run in which it does not is an error.
+Every table entry is the slowest of the cycles run at that point in which the arc occurs, so the evaluation arc of a rail covers both its first-wave and its second-wave arrival. After every edge each output must follow its function, and a run in which it does not is an error.
 
 | arc | timing_type | condition |
 |---|---|---|
-| A to Y, A_N to Y_N | combinational_rise | CK high, the rail rising to its output rising |
-| CK to Y, Y_N (rise) | combinational_rise | CK rising with the first-wave rail at the same edge, the earliest a rail driven from CK (a flip-flop or encoder) can arrive |
+| data rail to output rail | combinational_rise | CK high, the rail rising that completes the output's function, every other input in the state of its cycle |
+| CK to Y, Y_N (rise) | combinational_rise | CK rising with the first-wave rails at the same edge, the earliest a rail driven from CK (a flip-flop or encoder) can arrive |
 | CK to Y, Y_N (fall) | combinational_fall | CK falling with every data rail falling at the same edge |
 
-No data rail is ever high while CK is low, so the outputs have no arc from a falling data rail.
+No data rail is ever high while CK is low, so the outputs have no arc from a falling data rail. The arcs of a two-input cell follow its functions as the networks are drawn, so ectel_and2_1 has A, B and B_N to Y_N as well as A_N, and ectel_xor2_1 has an arc from each of its four data rails to each output.
 
 ### Capacitance, leakage and energy
 
-Pin capacitance is charge over swing at 50 ps and 0.5 fF, the larger over the cycles for each edge. The VPW capacitance is the charge over a 0.1 V step of VPW in the precharge state. Leakage is the power from all sources at the DC operating point of each input state that the cycles hold. With CK high and no data rail up, the dynamic nodes float, and the DC point is that of a clock stopped high. cell_leakage_power is the mean over these states.
+Pin capacitance is charge over swing at the interior point (50 ps, 2 fF), the larger over every cycle for each edge, and it is given for every pin (the XOR's B and B_N run in poly routes of different length). The VPW capacitance is the charge over a 0.1 V step of VPW in the precharge state. Leakage is the power from all sources at the DC operating point of each state in which every node is driven or held: precharge, CK high before the first wave and every rail high (DR-47). Inside a cycle a dynamic node floats, and its DC operating point is no state of the cell. cell_leakage_power is the mean over the three states.
 
-Internal energy is the supply energy of each edge's settling window, less the leakage of the state that the edge leaves and the CV2 of any load it charges. The precharge energy at CK falling is shared equally between the two outputs. A CK rise that moves no output has a negative energy, because the CK driver pushes charge into VDD through the gates of the precharge PMOS. The CK fall returns it, and the cycle's sum is the supply energy.
+Internal energy is the supply energy of each event's gap, less the precharge state's leakage over the gap and the CV2 of any load that the event charges, averaged over the events of the chosen cycles at every point. The precharge energy at CK falling is shared equally between the two outputs. An input event that moves no output gives the input pin's energy. Between events the cell draws the leakage of a precharged cell, not that of the DC point of its state, so no entry depends on the gap. A CK rise that moves no output has a negative energy, because the CK driver pushes charge into VDD through the gates of the precharge PMOS, and a rising data rail can do the same through a lifted stack node. The CK fall returns it, and the cycle's sum is the supply energy.
 
 ### What is simulated again
 
-The arcs check of `signoff run` re-simulates, for ectel_buf_1 at tt and ss, the delay and slew of A to Y and A_N to Y_N rising and of CK to Y and CK to Y_N falling at one grid point each, the capacitances of A, A_N and CK, the leakage mean and two of the five leakage states. It does not simulate the CK-rise arcs or any energy of a cell with `vectors`, and nothing of ectel_tapiso_1, whose tap bench stands in for its models. tests/test_lib_second_sim.py simulates the following again on the extracted netlists with plain decks, at 50 ps and 2 fF.
+The arcs check of `signoff run` re-simulates, for ectel_buf_1, ectel_and2_1 and ectel_xor2_1 at tt and ss, the delay and slew of every data-rail arc and of CK to Y and CK to Y_N falling at one grid point each, the capacitance of every input pin, the leakage mean and two of the three leakage states. It does not simulate the CK-rise arcs or any energy of a cell with `vectors`, and nothing of ectel_tapiso_1, whose tap bench stands in for its models. tests/test_lib_second_sim.py simulates the following again on the extracted netlists with plain decks, at 50 ps and 2 fF.
 
 | figure | corner | second simulation | seen (simulated, Liberty) | tolerance |
 |---|---|---|---|---|
 | CK to Y rise delay | tt | transient with `.meas`, CK and A rising together | 76.32, 76.38 ps | 2% (the CK fall delay lies 6% away) |
 | CK to Y_N rise delay | tt | the same with A_N | 76.26, 76.31 ps | 2% |
-| Y rise energy related to CK | tt | `.meas integ` of the supply over the characteriser's settling window of a CK rise with A, less the load's CV2 and the leakage of the state left | 0.576, 0.586 fJ | 5% |
-| the same | ss | the same with the slow Liberty | 0.726, 0.734 fJ | 5% |
-| energy of the CK-high and CK-low halves of a cycle | tt | `.meas integ` over each half of a 10 ns cycle, against the sum of the Liberty's energies and the loads' CV2 | 11.502, 11.502 and 20.518, 20.521 fJ | 5% |
+| Y rise energy related to CK | tt | `.meas integ` of the supply over the stated spacing after a CK rise with A, less the load's CV2 and the precharge state's leakage over that window | 0.580, 0.589 fJ | 5% |
+| the same | ss | the same with the slow Liberty | 0.729, 0.737 fJ | 5% |
+| energy of the CK-high and CK-low halves of a cycle | tt | `.meas integ` over each half of a 10 ns cycle, against the sum of the Liberty's energies and the loads' CV2 | 11.502, 11.510 and 20.518, 20.522 fJ | 5% |
 | VPW capacitance | tt | AC analysis at 1 MHz in the precharge state | 4.527, 4.455 fF (ectel_buf_1) and 45.32, 45.46 fF (ectel_tapiso_1) | 10% |
 | leakage of ectel_tapiso_1 | tt | `.op` of the supply current | 2134.65, 2134.65 pW | 5% |
 
-The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss and the three leakage states that signoff leaves out are not compared. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
+The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss, the leakage state that signoff leaves out at each corner and the energies of ectel_and2_1 and ectel_xor2_1 are not compared with a second simulation. tests/test_schedule_ngspice.py holds every energy of ectel_and2_1 at one point equal at its stated gap and at twice it. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
 
 The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the load nearest to one ectel_buf_1 input pin (3.5 fF, so the 2 fF column). A path with a rise table only gets one delay.
 
@@ -172,28 +239,32 @@ Each output rail of a model is its function gated by CK (`assign Y = CK & A`), s
 
 | part | value (ns) |
 |---|---|
-| largest CK-to-output fall delay at ss, at the specify point (ectel_buf_1, CK to Y) | 0.1031 |
+| largest CK-to-output fall delay at ss, at the specify point (ectel_xor2_1, CK to Y) | 0.1283 |
 | CK skew budget between a driver and its loads | 0.05 |
 | margin for loads above the 2 fF table point (covers about 14 fF at ss) | 0.05 |
-| `overlap_limit`, rounded up to 1 ps | 0.204 |
+| `overlap_limit`, rounded up to 1 ps | 0.229 |
 
-ectel_and2_1 and ectel_xor2_1 are not in the Liberty files yet, so `char/specify.py` writes only their `overlap_limit` and their models have no specify block. Their rails follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit.
+The rails of ectel_and2_1 and ectel_xor2_1 follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit.
 
-The least CK low time at which the models are tested is twice the limit (0.408 ns). A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
+The least CK low time at which the models are tested is twice the limit (0.458 ns). A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
 
 ### Figures
 
-From lib/ as committed (written by `make lib`), at 50 ps and 2 fF, capacitances at 0.5 fF.
+From lib/ as committed (written by `make lib`), at 50 ps and 2 fF. The first data arc is A to Y for the buffer and B to Y for the two-input cells, and its slew is that of Y.
 
-| figure | tt | ss |
-|---|---|---|
-| A to Y rise (ps) | 77.9 | 113.3 |
-| CK to Y rise (ps) | 76.4 | 111.2 |
-| CK to Y fall (ps) | 71.6 | 103.1 |
-| Y rise slew (ps) | 19.8 | 31.4 |
-| A, CK capacitance (fF) | 3.49, 4.21 | 3.37, 4.08 |
-| VPW capacitance, ectel_buf_1 and ectel_tapiso_1 (fF) | 4.53, 45.3 | 5.02, 42.8 |
-| leakage, precharge state (pW) | 234 | 1216 |
+| figure | ectel_buf_1 tt | ss | ectel_and2_1 tt | ss | ectel_xor2_1 tt | ss |
+|---|---|---|---|---|---|---|
+| data rail to Y rise (ps) | 77.9 | 113.3 | 86.3 | 129.2 | 90.7 | 136.4 |
+| CK to Y rise (ps) | 76.4 | 111.2 | 85.9 | 127.8 | 90.3 | 134.7 |
+| CK to Y fall (ps) | 71.6 | 103.1 | 75.5 | 109.6 | 86.9 | 128.3 |
+| Y rise slew (ps) | 19.8 | 31.2 | 21.8 | 34.5 | 23.4 | 37.0 |
+| CK capacitance (fF) | 4.21 | 4.08 | 5.49 | 5.33 | 6.94 | 6.75 |
+| A, A_N capacitance (fF) | 3.49, 3.48 | 3.37, 3.37 | 4.08, 2.02 | 3.95, 1.95 | 3.70, 3.67 | 3.57, 3.54 |
+| B, B_N capacitance (fF) | | | 3.00, 3.62 | 2.89, 3.50 | 3.73, 4.31 | 3.62, 4.20 |
+| VPW capacitance (fF) | 4.53 | 5.02 | 5.75 | 6.29 | 6.14 | 6.77 |
+| leakage, precharge state (pW) | 234 | 1216 | 276 | 1427 | 289 | 1449 |
+
+The VPW capacitance of ectel_tapiso_1 is 45.3 fF at tt and 42.8 fF at ss.
 
 ## First and second wave
 
@@ -335,7 +406,7 @@ tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the t
 
 ## Routed block
 
-block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml, whose routed check requires an instance of every drawn cell. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files. ectel_and2_1 and ectel_xor2_1 have no Liberty yet, so the flow reads them from their LEF alone (ORD-2011) and times no path through them.
+block/core is a small block placed and routed by OpenROAD-flow-scripts with the ihp-sg13g2 platform, to show that the two-row cells place, route and pass the kit's DRC and LVS among kit cells. It is the [routed] block of signoff/ectel.toml, whose routed check requires an instance of every drawn cell. `make block` runs the flow into build/block from the built GDS, LEF and Liberty files.
 
 | part | contents |
 |---|---|
