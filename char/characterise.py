@@ -303,6 +303,16 @@ def ceilings(cells, results, corner):
         raise CharacterisationError("; ".join(over))
 
 
+def check_point(text, cells, interior=INTERIOR):
+    """Refuse a library whose Verilog delays would come from a point other than the
+    interior one, which alone runs every cycle away from the grid's corners."""
+    if specify.LOAD_CELL not in cells:
+        return
+    found = specify.point(liberty.parse(text))
+    if found != interior:
+        raise CharacterisationError(f"the Verilog delays' point {found} is not the interior point {interior}")
+
+
 def main():
     parser = argparse.ArgumentParser(description="TEL cell characterisation with ngspice")
     parser.add_argument("--corner", required=True, choices=sorted(spice.CORNERS))
@@ -320,8 +330,7 @@ def main():
         ceilings(cells, results, args.corner)
         text = liberty.write(cells, results, args.corner, SLEWS_NS, LOADS_PF, INTERIOR,
                              liberty.areas_from_lef(args.areas, cells))
-        if specify.LOAD_CELL in cells and specify.point(liberty.parse(text)) != INTERIOR:
-            raise CharacterisationError(f"the Verilog delays' point is not the interior point {INTERIOR}")
+        check_point(text, cells)
     except (OSError, ValueError, RuntimeError) as error:
         sys.exit(f"characterise.py: {error}")
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)

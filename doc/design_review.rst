@@ -255,7 +255,7 @@ minor     a budget, a bound or the wording of the plan
      - Liberty energy subtracts the DC leakage of states in which a dynamic node floats, which gives negative input energies that change with the gap.
      - major
      - Leakage groups only for the states in which every node is driven or held, and every energy takes off the precharge state's leakage over its window.
-     - char/characterise.py (``static_job`` over ``tel.held_states``) and char/liberty.py (``energies``). The arcs check of ``signoff run`` simulates the leakage states of every logic cell again. tests/test_schedule_ngspice.py::test_energy_does_not_depend_on_the_gap runs ectel_and2_1 at 50 ps and 2 fF with its stated gap and twice it and holds every energy within 3 % or 0.1 fJ, and test_energy_less_the_leakage_of_each_state_depends_on_the_gap refuses the old rule on the same runs. tests/test_schedule.py::test_held_states and test_energy_takes_the_precharge_leakage_over_the_window.
+     - char/characterise.py (``static_job`` over ``tel.held_states``) and char/liberty.py (``energies``). The arcs check of ``signoff run`` simulates the leakage states of every logic cell again. tests/test_schedule_ngspice.py::test_energy_does_not_depend_on_the_gap runs ectel_and2_1 and ectel_xor2_1 at 50 ps and 2 fF with the stated gap and twice it and holds every energy within 3 % or 0.1 fJ, and test_energy_less_the_leakage_of_each_state_depends_on_the_gap refuses the old rule on the same runs. tests/test_schedule.py::test_held_states and test_energy_takes_the_precharge_leakage_over_the_window.
    * - DR-48
      - A chain drive of one buffer is the least fight a gate can see.
      - major

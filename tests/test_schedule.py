@@ -290,3 +290,25 @@ def test_equivalence_reads_the_committed_tables():
     assert (tuple(slews), tuple(loads)) == (characterise.GRID.slews, characterise.GRID.loads)
     assert len(flat) == len(tables) * len(slews) * len(loads)
     assert flat[("A", "Y", "rise", "delay", (1, 1))] == tables[("A", "Y", "rise", "delay")][1][1]
+
+
+# the interior point is the point of the Verilog delays
+
+def committed_typical():
+    return (ROOT / "lib" / "ectel_typ_1p20V_25C.lib").read_text()
+
+
+def test_interior_point_is_the_point_of_the_verilog_delays():
+    characterise.check_point(committed_typical(), {"ectel_buf_1": None})
+
+
+def test_load_pin_past_the_interior_column_fails():
+    text = committed_typical()
+    cell = text.index("cell (ectel_buf_1)")
+    pin = text.index("pin (A) {", cell)
+    old = text[pin:text.index("}", pin)]
+    capacitance = [line for line in old.splitlines() if line.strip().startswith("capacitance :")]
+    assert len(capacitance) == 1
+    changed = text[:pin] + old.replace(capacitance[0], "      capacitance : 0.0045;") + text[pin + len(old):]
+    with pytest.raises(CharacterisationError, match=r"point \(1, 2\) is not the interior point"):
+        characterise.check_point(changed, {"ectel_buf_1": None})

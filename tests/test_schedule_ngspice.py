@@ -63,8 +63,9 @@ def apart(first, second):
             if abs(first[key] - second[key]) > max(0.03 * abs(first[key]), 0.1e-15)]
 
 
-def test_energy_does_not_depend_on_the_gap(tmp_path):
-    assert apart(energy_tables(tmp_path, "ectel_and2_1", 1), energy_tables(tmp_path, "ectel_and2_1", 2)) == []
+@pytest.mark.parametrize("name", ["ectel_and2_1", "ectel_xor2_1"])
+def test_energy_does_not_depend_on_the_gap(tmp_path, name):
+    assert apart(energy_tables(tmp_path, name, 1), energy_tables(tmp_path, name, 2)) == []
 
 
 def state_leakage(tmp_path, name, monkeypatch):

@@ -227,7 +227,7 @@ The arcs check of `signoff run` re-simulates, for ectel_buf_1, ectel_and2_1 and 
 | VPW capacitance | tt | AC analysis at 1 MHz in the precharge state | 4.527, 4.455 fF (ectel_buf_1) and 45.32, 45.46 fF (ectel_tapiso_1) | 10% |
 | leakage of ectel_tapiso_1 | tt | `.op` of the supply current | 2134.65, 2134.65 pW | 5% |
 
-The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss, the leakage state that signoff leaves out at each corner and the energies of ectel_and2_1 and ectel_xor2_1 are not compared with a second simulation. tests/test_schedule_ngspice.py holds every energy of ectel_and2_1 at one point equal at its stated gap and at twice it. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
+The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss, the leakage state that signoff leaves out at each corner and the energies of ectel_and2_1 and ectel_xor2_1 are not compared with a second simulation. tests/test_schedule_ngspice.py holds every energy of ectel_and2_1 and ectel_xor2_1 at one point equal at the stated gap and at twice it, within 3% or 0.1 fJ. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
 
 The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the load nearest to one ectel_buf_1 input pin (3.5 fF, so the 2 fF column). A path with a rise table only gets one delay.
 
@@ -319,7 +319,7 @@ The figures that signoff does not simulate again are compared in tests/test_bala
 | q_cycle_fc at 9.6 fF less that at 0, tt | VDD times 9.6 fF | 12.10 against 11.52 fC | 10% |
 | mf_tot, tt, 9.6 fF | the same with the load input capacitance computed from the extracted netlist (3.45 fF) | 3.763 against 3.782 | 10% |
 | value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.3 against 28.2 ps | 15% |
-| first-rail delay of value 1 and value 0 at C_add 0, tt | A to Y and A_N to Y_N in the typical Liberty at 30 ps slew and the measured loads (3.48 and 3.47 fF) | 67.36 against 73.42 ps, 67.29 against 73.35 ps | 15% |
+| first-rail delay of value 1 and value 0 at C_add 0, tt | A to Y and A_N to Y_N in the typical Liberty at 30 ps slew and the measured loads (3.48 and 3.47 fF) | 67.36 against 73.43 ps, 67.29 against 73.33 ps | 15% |
 
 The computed cycle charge counts the wiring, the gate oxide and the zero-bias junctions only. The gate overlap and fringe capacitances of the models and the short-circuit current of the output inverters are not in it, and the bench's figure lies 17% above it. The bench's inputs fall with CK, so the fight of the footless stack against its precharge devices in a chain is not in either figure (pending row library:bench:chain_drive). The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail. The first-rail comparison refuses a copy of the bench whose delays are triggered on CK (367 ps).
 
@@ -440,10 +440,10 @@ The figures below come from `make block` (build/block/flow.txt) and the routed c
 
 | figure | value |
 |---|---|
-| instances | 392: 8 ectel_buf_1, 1 ectel_and2_1, 1 ectel_xor2_1, 21 ectel_tapiso_1, 5 kit logic cells and 356 fill and decap cells |
+| instances | 390: 8 ectel_buf_1, 1 ectel_and2_1, 1 ectel_xor2_1, 21 ectel_tapiso_1, 5 kit logic cells and 354 fill and decap cells |
 | design area without fill | 1816 um2, 31% of the core |
-| routed check | DRC with no violation, LVS with 894 devices matched |
-| rail check | 103 rails after detailed placement, 815 in the final database |
+| routed check | DRC with no violation, LVS with 898 devices matched |
+| rail check | 103 rails after detailed placement, 811 in the final database |
 | driver check | no kit pin on 24 TEL rails or 1 bias net, no kit output on 1 clock net |
 
 The check does not cover the block's timing, antennas or density.
