@@ -128,19 +128,6 @@ def static_job(cell, corner, netlist, folder):
     return caps, leakage, len(wave["time"]), seconds
 
 
-def entries(found, chosen=None):
-    """Delay and slew of every arc, the slowest over the cycles of found (or the chosen ones)."""
-    table = {}
-    for kind in ("rise", "fall"):
-        for entry in found[kind]:
-            if chosen is not None and entry["cycle"] not in chosen:
-                continue
-            for figure in ("delay", "slew"):
-                key = (entry["related"], entry["output"], kind, figure)
-                table[key] = max(table.get(key, entry[figure]), entry[figure])
-    return table
-
-
 def outside(value, reference, tolerance):
     share, seconds = tolerance
     return reference - value > max(share * abs(reference), seconds)
@@ -162,10 +149,10 @@ def choose(cell, corner_runs, count):
     needs = []
     for number, found in enumerate(corner_runs):
         held(found, range(count), f"{cell.name}: corner run {number}")
-        full = entries(found)
+        full = liberty.slowest(found)
         for key, value in full.items():
             covers = frozenset(c for c in range(count)
-                               if key in (own := entries(found, {c}))
+                               if key in (own := liberty.slowest(found, {c}))
                                and not outside(own[key], value, CHOICE_TOLERANCE))
             needs.append((key, covers))
         for key in liberty.energy_keys(cell, found["energy"]):
@@ -185,7 +172,7 @@ def check_interior(cell, found, chosen, count):
     """Refuse an interior entry of every cycle that the chosen cycles miss by more than
     INTERIOR_TOLERANCE."""
     held(found, range(count), f"{cell.name}: interior run")
-    full, reduced = entries(found), entries(found, chosen)
+    full, reduced = liberty.slowest(found), liberty.slowest(found, chosen)
     for key, value in sorted(full.items()):
         if key not in reduced:
             raise CharacterisationError(f"{cell.name}: the chosen cycles hold no {' '.join(key[:3])} "

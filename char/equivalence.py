@@ -9,6 +9,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import characterise
+import liberty
 import interpolation
 import spice
 import tel
@@ -38,7 +39,7 @@ def reference(cell, corner, netlist, work, grid, count=None, cost=None):
         cost["points"] = sum(run[1] for run in runs.values())
         cost["seconds"] = sum(run[2] for run in runs.values())
     return {(*key, point): value * 1e9 for point, run in found.items()
-            for key, value in characterise.entries(run).items()}
+            for key, value in liberty.slowest(run).items()}
 
 
 def flatten(tables):

@@ -77,7 +77,7 @@ def simulate(cell, corner, netlist, folder, slew_ns, load_pf, spacing):
     """The characteriser's transient of every cycle at one point, each arc the slowest
     of its cycles (ns)."""
     found = characterise.run_point(cell, corner, netlist, folder, slew_ns, load_pf, spacing)[0]
-    return {key: value * 1e9 for key, value in characterise.entries(found).items()}
+    return {key: value * 1e9 for key, value in liberty.slowest(found).items()}
 
 
 def errors(simulated, slews, loads, tables, slew, load):

@@ -35,21 +35,33 @@ def areas_from_lef(folder, cells):
     return areas
 
 
+def slowest(found, chosen=None):
+    """Delay and slew of every arc of one run, each the slowest over its cycles (or the
+    chosen ones), keyed (related, output, rise or fall, delay or slew)."""
+    table = {}
+    for kind in ("rise", "fall"):
+        for entry in found[kind]:
+            if chosen is not None and entry["cycle"] not in chosen:
+                continue
+            for figure in ("delay", "slew"):
+                key = (entry["related"], entry["output"], kind, figure)
+                table[key] = max(table.get(key, entry[figure]), entry[figure])
+    return table
+
+
 def tables(cell, points, slews, loads):
     """Delay and slew tables of every arc, each entry the slowest side state."""
     arcs = {}
     for (i, j), found in points.items():
         for kind in ("rise", "fall"):
             for entry in found[kind]:
-                key = (entry["related"], entry["output"], kind)
-                cell_table = arcs.setdefault(key, {"delay": {}, "slew": {}})
                 for figure in ("delay", "slew"):
                     if entry[figure] <= 0:
+                        key = (entry["related"], entry["output"], kind)
                         raise LibertyError(f"{cell.name} {key}: {figure} not positive "
                                            f"at point {(i, j)}")
-                    old = cell_table[figure].get((i, j))
-                    if old is None or entry[figure] > old:
-                        cell_table[figure][(i, j)] = entry[figure]
+        for (related, output, kind, figure), value in slowest(found).items():
+            arcs.setdefault((related, output, kind), {"delay": {}, "slew": {}})[figure][(i, j)] = value
     grid = {(i, j) for i in range(len(slews)) for j in range(len(loads))}
     for key, table in arcs.items():
         for figure, values in table.items():
