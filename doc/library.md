@@ -346,18 +346,18 @@ Before it simulates a TEL cell, the script reads the cell's extracted netlist. V
 
 The bench quiet_buf_1 is the same run of ectel_buf_1 under `signoff run`. Its deck, benches/quiet_buf_1.sp, is written by `python3 reports/quiet.py --deck ectel_buf_1`, and tests/test_quiet.py holds the committed deck equal to it. The post step `python3 reports/quiet.py --post ectel_buf_1` prints the figures, and outside_spread_pct is judged by the stretch row enclosed_buf_1 (at most 0.1%).
 
-The figures below are those of reports/quiet.md, written by `python3 reports/quiet.py -o reports/quiet.md` on the commit that last changed it.
+The figures below are those of reports/quiet.md, written by `python3 reports/quiet.py -o reports/quiet.md` on the commit that last changed it. Crossings are found by the quadratic interpolation of char/measure.py, which moved the kit cells' windows by up to 1 ps and their outside spreads by up to 0.1 of a percentage point against the linear interpolation used before.
 
 | cell | corner | peak VDD current (uA) | peak bulk current (uA) | q_cycle (fC) | cycle spread (%) | window (ps) | q_outside (fC) | outside spread (%) | bulk charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|
 | ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.002 | 1096 | 16.45 | 0.0274 | 2.555 |
 | ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.004 | 1146 | 14.99 | 0.0283 | 2.771 |
-| sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2117 | 0.270 |
-| sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.7761 | 0.297 |
-| sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 398 | 1.23 | 15.4007 | 0.347 |
-| sg13g2_and2_1 | ss | 145.0 | 17.78 | 7.20 | 115.572 | 449 | 1.15 | 15.9584 | 0.380 |
-| sg13g2_xor2_1 | tt | 288.4 | 37.16 | 12.61 | 118.462 | 435 | 0.98 | 7.7378 | 0.549 |
-| sg13g2_xor2_1 | ss | 229.1 | 26.59 | 11.19 | 114.844 | 504 | 0.93 | 8.2656 | 0.581 |
+| sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2503 | 0.270 |
+| sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.8167 | 0.297 |
+| sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 397 | 1.24 | 15.4972 | 0.347 |
+| sg13g2_and2_1 | ss | 145.0 | 17.78 | 7.20 | 115.572 | 449 | 1.16 | 16.0442 | 0.380 |
+| sg13g2_xor2_1 | tt | 288.4 | 37.16 | 12.61 | 118.462 | 435 | 0.98 | 7.7374 | 0.549 |
+| sg13g2_xor2_1 | ss | 229.1 | 26.59 | 11.19 | 114.844 | 504 | 0.93 | 8.2648 | 0.581 |
 | sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3251 | 1.650 |
 | sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.838 | 288 | 19.55 | 32.7035 | 1.736 |
 
