@@ -83,7 +83,7 @@ def label(key):
 
 def main():
     parser = argparse.ArgumentParser(
-        description="the characteriser's Liberty against every cycle at today's gaps and step")
+        description="the characteriser's Liberty against every cycle at the first schedule's gaps and step")
     parser.add_argument("--corner", default="tt", choices=sorted(spice.CORNERS))
     parser.add_argument("--cell", default="ectel_and2_1")
     parser.add_argument("--cells", default=str(ROOT / "char/cells.toml"))
