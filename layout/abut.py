@@ -119,8 +119,12 @@ def run_drc(gds, topcell, folder, options=(), checked=ABUTMENT_RULES, cores=None
     # which on these small arrays costs more than the parts save
     if cores is None:
         cores = os.environ.get("ABUT_CORES", "1")
+    # the runner hands its density thread count, all the host's cores by default, to every
+    # deck; KLayout's maximal deck has crashed (exit 11) with 8 threads beside the other
+    # own-test jobs, and an array this small gains nothing from them
     command = [sys.executable, str(deck), f"--path={gds}", f"--topcell={topcell}",
-               f"--run_dir={folder}", f"--mp={cores}", "--no_density", *options]
+               f"--run_dir={folder}", f"--mp={cores}", f"--density_thr={cores}", "--no_density",
+               *options]
     with open(folder / "drc.log", "w") as log:
         subprocess.run(command, stdout=log, stderr=subprocess.STDOUT, check=False)
 
