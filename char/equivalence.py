@@ -9,8 +9,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import characterise
-import liberty
 import interpolation
+import liberty
 import spice
 import tel
 

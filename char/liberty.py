@@ -224,7 +224,7 @@ def cell_text(cell, result, slews, loads, point, area, vdd):
         out.append(f"    /* {SPACING.format(spacing.text())} */")
         caps = capacitances(result["points"][point])
         arcs = tables(cell, result["points"], slews, loads)
-        precharge = tuple(sorted((pin, 0) for pin in [cell.clock, *cell.inputs]))
+        precharge = tuple(sorted(tel.held_states(cell)[0].items()))
         if precharge not in leakage:
             raise LibertyError(f"{cell.name}: no leakage of the precharge state")
         idle = leakage[precharge]

@@ -41,32 +41,29 @@ def interpolate(time, wave, i, level):
     return t0 + inside[0]
 
 
-def crossings(time, wave, level, after, before):
-    """Times in [after, before) at which wave passes level, in either sense."""
-    found = []
+def passes(time, wave, level, after, before):
+    """Each time in [after, before) at which wave passes level, with its sense (True rising)."""
     start = max(bisect_left(time, after), 1)
     for i in range(start, len(time)):
         if time[i - 1] >= before:
-            break
+            return
         a, b = wave[i - 1], wave[i]
         if (a < level <= b) or (a > level >= b):
             t = interpolate(time, wave, i, level)
             if after <= t < before:
-                found.append(t)
-    return found
+                yield t, b > a
+
+
+def crossings(time, wave, level, after, before):
+    """Times in [after, before) at which wave passes level, in either sense."""
+    return [t for t, _ in passes(time, wave, level, after, before)]
 
 
 def crossing(time, wave, level, after, before, rising):
     """First time in [after, before) at which wave crosses level in the given sense."""
-    start = max(bisect_left(time, after), 1)
-    for i in range(start, len(time)):
-        if time[i - 1] >= before:
-            break
-        a, b = wave[i - 1], wave[i]
-        if (rising and a < level <= b) or (not rising and a > level >= b):
-            t = interpolate(time, wave, i, level)
-            if after <= t < before:
-                return t
+    for t, sense in passes(time, wave, level, after, before):
+        if sense == rising:
+            return t
     sense = "rise" if rising else "fall"
     raise MeasureError(f"no {sense} through {level:.4g} between {after:.4g} and {before:.4g} s")
 

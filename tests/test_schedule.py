@@ -8,6 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "char"))
 
 import characterise  # noqa: E402
+import equivalence  # noqa: E402
+import interpolation  # noqa: E402
 import liberty  # noqa: E402
 import tel  # noqa: E402
 from characterise import CharacterisationError  # noqa: E402
@@ -244,8 +246,6 @@ def test_crossings_count_both_senses():
 
 # equivalence of the schedules
 
-import equivalence  # noqa: E402
-
 
 def entry(point, figure="delay"):
     return ("A", "Y", "rise", figure, point)
@@ -284,7 +284,6 @@ def test_equivalence_refuses_an_entry_of_one_schedule():
 def test_equivalence_reads_the_committed_tables():
     cell = tel.Cell(name="ectel_and2_1", ports=[], clock="CK", pairs=[["A", "A_N"], ["B", "B_N"]],
                     outputs={"Y": "", "Y_N": ""})
-    import interpolation
     slews, loads, tables = interpolation.read_tables(ROOT / "lib/ectel_typ_1p20V_25C.lib", cell)
     flat = equivalence.flatten(tables)
     assert (tuple(slews), tuple(loads)) == (characterise.GRID.slews, characterise.GRID.loads)
