@@ -13,6 +13,13 @@ CORNERS = {
            "lib": "ectel_slow_1p08V_125C"},
 }
 
+# fast NMOS and slow PMOS at the tt and at the ss supply and temperature, which decide the
+# fight of a footless stack against its precharge PMOS; no Liberty file is written for them
+FIGHT_CORNERS = {
+    "fs_tt": {"process": "fs", "vdd": 1.2, "temp": 25.0, "res": "typ", "cap": "typ"},
+    "fs_ss": {"process": "fs", "vdd": 1.08, "temp": 125.0, "res": "wcs", "cap": "wcs"},
+}
+
 # ngspice picks its own step below this
 MAX_STEP = 5e-12
 
@@ -40,11 +47,17 @@ def kit():
     return path
 
 
+def condition(corner):
+    """Models, supply and temperature of a corner of either table."""
+    c = CORNERS.get(corner) or FIGHT_CORNERS.get(corner)
+    if c is None:
+        raise ValueError(f"unknown corner {corner!r}")
+    return c
+
+
 def header(corner, title):
     """Title line, corner models and temperature of a deck."""
-    if corner not in CORNERS:
-        raise ValueError(f"unknown corner {corner!r}")
-    c = CORNERS[corner]
+    c = condition(corner)
     models = kit() / "models"
     return "\n".join([
         f"* {title}",

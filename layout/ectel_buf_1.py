@@ -29,7 +29,7 @@ def draw_half(view, frame, size, rails):
 
     # precharge PMOS under the stack, output PMOS under the inverter
     precharge = Strip(left, pmos_top,
-                      [m, "VDD", x], [("CK", size["pre"]), ("CK", size["pre"])],
+                      [m, "VDD", x], [("CK", size["pre_m"]), ("CK", size["pre_x"])],
                       size["l"], up=False)
     inverter_p = Strip(inverter_n.diff[0][0], pmos_top, ["VDD", y],
                        [(x, size["inv_p"])], size["l"], up=False)
@@ -83,11 +83,11 @@ def draw_half(view, frame, size, rails):
     view.pin("Metal1", a, metal[0], metal[1] - 0.12, metal[2], metal[3] + 0.04)
 
     # clock: both precharge gates joined under the PMOS to the spine
-    low = pmos_top - size["pre"]
+    low = pmos_top - max(size["pre_m"], size["pre_x"])
     bridge = (low - rule("Gat.d") - 0.20, low - rule("Gat.d"))
     view.box("GatPoly", SPINE[0], bridge[0], precharge.gates[1][1], bridge[1])
-    for gate in precharge.gates:
-        view.box("GatPoly", gate[0], bridge[0], gate[1], low)
+    for gate, (_, width) in zip(precharge.gates, precharge.devices):
+        view.box("GatPoly", gate[0], bridge[0], gate[1], pmos_top - width)
     return bridge
 
 
@@ -102,14 +102,15 @@ def build(path):
     sizes = devices(ROOT / "cells" / f"{NAME}.cdl", NAME)
     size = {
         "stack": sizes["MN1"]["w"], "inv_n": sizes["MN5"]["w"],
-        "pre": sizes["MP1"]["w"], "inv_p": sizes["MP5"]["w"], "l": sizes["MN1"]["l"],
+        "pre_x": sizes["MP1"]["w"], "pre_m": sizes["MP3"]["w"], "inv_p": sizes["MP5"]["w"],
+        "l": sizes["MN1"]["l"],
     }
     for true, false in (("MN1", "MN3"), ("MN2", "MN4"), ("MN5", "MN6"), ("MP1", "MP2"),
                         ("MP3", "MP4"), ("MP5", "MP6")):
         if sizes[true]["w"] != sizes[false]["w"]:
             raise ValueError(f"{true} and {false} differ, and the halves are mirrored")
-    if sizes["MN2"]["w"] != size["stack"] or sizes["MP3"]["w"] != size["pre"]:
-        raise ValueError("stack and precharge devices are drawn at one width each")
+    if sizes["MN2"]["w"] != size["stack"]:
+        raise ValueError("both stack devices are drawn at one width")
 
     frame = Frame(SITES * SITE)
     canvas = Canvas(NAME)
