@@ -9,7 +9,7 @@ LIBS := build/lib/ectel_typ_1p20V_25C.lib build/lib/ectel_slow_1p08V_125C.lib
 CHAR := char/characterise.py char/tel.py char/measure.py char/spice.py char/liberty.py char/specify.py char/cells.toml
 BLOCK := build/block/results/ihp-sg13g2/ectel_core/base
 
-.PHONY: all gds lef lib views extract block abut tapcap quiet firstwave signoff pytest test clean
+.PHONY: all gds lef lib views extract block abut tapcap quiet firstwave fight cone signoff pytest test clean
 
 all: gds lef
 
@@ -73,6 +73,14 @@ quiet: $(NETLISTS) $(KIT_NETLISTS)
 # every value of the two-input cells in both orders of arrival
 firstwave: $(NETLISTS)
 	$(PYTHON) reports/first_wave.py
+
+# every output low with CK low and every data rail high, at tt, ss and fs
+fight: $(NETLISTS)
+	$(PYTHON) reports/fight.py
+
+# chains of each logic cell twelve deep at tt, ss and fs, which must level off
+cone: $(NETLISTS)
+	$(PYTHON) reports/cone.py
 
 # the characteriser's transient at the grid's geometric midpoints, with and without the added slews
 LOGIC := ectel_buf_1 ectel_and2_1 ectel_xor2_1

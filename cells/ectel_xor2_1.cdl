@@ -5,9 +5,11 @@
 .SUBCKT ectel_xor2_1 Y Y_N A A_N B B_N CK VDD VSS VPW
 *.PININFO Y:O Y_N:O A:I A_N:I B:I B_N:I CK:I VDD:B VSS:B VPW:I
 * true rail
-MP1 X CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MP1 X CK VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 MP3 P CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP5 Q CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+* second finger of the X precharge, wide enough to hold Y low with every data rail high
+MP9 X CK VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 MN1 X A P VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN2 P B_N VSS VPW sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MN3 X A_N Q VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
@@ -15,11 +17,13 @@ MN4 Q B VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP7 Y X VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1
 MN9 Y X VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 * false rail
-MP2 X_N CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+MP2 X_N CK VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 MP4 P_N CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
 MP6 Q_N CK VDD VDD sg13_lv_pmos m=1 w=600.00n l=130.00n ng=1
+* second finger of the X_N precharge, as in the true rail
+MP10 X_N CK VDD VDD sg13_lv_pmos m=1 w=750.00n l=130.00n ng=1
 MN5 X_N A P_N VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
-MN6 P_N B VSS VPW sg13_lv_nmos m=1 w=660.00n l=130.00n ng=1
+MN6 P_N B VSS VPW sg13_lv_nmos m=1 w=670.00n l=130.00n ng=1
 MN7 X_N A_N Q_N VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MN8 Q_N B_N VSS VPW sg13_lv_nmos m=1 w=740.00n l=130.00n ng=1
 MP8 Y_N X_N VDD VDD sg13_lv_pmos m=1 w=1.12u l=130.00n ng=1

@@ -85,7 +85,7 @@ minor     a budget, a bound or the wording of the plan
      - With VPW held by an ideal source the tap bench sees no difference with or without the tap.
      - major
      - VPW is fed through a stated resistance with the isolbox junctions, and the tap's capacitors are sized from the charge budget.
-     - The bench tap_vpw feeds VPW through 1 kOhm and adds the isolbox junctions at drawn size; ``signoff run`` gives 9.95 mV at tt and 10.32 mV at ss (tap_bounce met, stretch tap_bounce_low missed at ss). tests/test_tap_vpw.py::test_tap_holds_vpw: 20.40 mV without the tap, 0 with VPW held at the buffer; test_bounce_against_charge_sharing compares the step at 1 MOhm with charge over capacitance. ``make tapcap`` (45.4 fF) and tests/test_tap.py hold the tap's capacitance.
+     - The bench tap_vpw feeds VPW through 1 kOhm and adds the isolbox junctions at drawn size; ``signoff run`` gives 10.50 mV at tt and 10.96 mV at ss (tap_bounce met, stretch tap_bounce_low missed at both). tests/test_tap_vpw.py::test_tap_holds_vpw: 21.57 mV without the tap, 0 with VPW held at the buffer; test_bounce_against_charge_sharing compares the step at 1 MOhm with charge over capacitance. ``make tapcap`` (45.4 fF) and tests/test_tap.py hold the tap's capacitance.
    * - DR-14
      - ned_pct of a combinational cell is met by construction, 200 times below its limit.
      - minor
@@ -160,7 +160,7 @@ minor     a budget, a bound or the wording of the plan
      - The schematic AND drew 4.98 fC between CK and CKD for A = 0 and 4.49 fC for A = 1.
      - major
      - Reported as the cell's enclosed figure, and the AND's false-rail stacks are sized for equal fall rates.
-     - cells/ectel_and2_1.cdl gives each product term a stack node of its own and narrows MN2 and MN7, so that the first-wave delays of all four values agree within 2% in each order of arrival after extraction (reports/first_wave.md). The enclosed figure is open until the AND joins reports/quiet.py (library:report:quiet_neighbour).
+     - cells/ectel_and2_1.cdl gives each product term a stack node of its own and narrows MN2 and MN7, so that the first-wave delays of all four values agree within 4.2% in each order of arrival after extraction (reports/first_wave.md), against the limit of 5% on the spread row. The enclosed figure is open until the AND joins reports/quiet.py (library:report:quiet_neighbour).
    * - DR-29
      - The model gave X at every precharge of a chain of buffers sharing CK.
      - major
@@ -260,7 +260,7 @@ minor     a budget, a bound or the wording of the plan
      - A chain drive of one buffer is the least fight a gate can see.
      - major
      - The chain drive is two buffers deep, and the datasheet gives the charge at depths one and two and at the cell's plateau in a cone.
-     - Open: the balance benches and the cone bench (library:bench:chain_drive, library:view:datasheet).
+     - Open: the balance benches' chain drive (library:bench:chain_drive) and the datasheet (library:view:datasheet). ``make cone`` writes each cell's charge at depths one and two and at its plateau into reports/cone.md at tt, ss and fs.
    * - DR-49
      - The characterisation budget cannot close with the plan's measures.
      - minor
@@ -270,17 +270,17 @@ minor     a budget, a bound or the wording of the plan
      - A cone's charge grows without bound when a precharged node loses its fight.
      - critical
      - Every cell holds each output low at the DC fight point, and an own check refuses the buffer with its precharge PMOS at half width.
-     - Open: the fight-point check and the cone bench of the sizing issue.
+     - ``make fight`` (reports/fight.py) holds every output of every logic cell below 10 % of VDD at the DC fight point on the extracted netlists, in the own-tests stage of CI. The fault entries half_precharge_fight_buf_1 and half_precharge_cone_buf_1 (tests/faults/half_precharge_buf_1.patch) plant ectel_buf_1 with every precharge PMOS at half width, and ``signoff run`` expects the fight-point check and the cone bench to refuse it. tests/test_fight.py::test_output_just_past_the_limit_fails (10.5 % of VDD at one corner) and tests/test_cone.py::test_chain_still_growing_at_stage_twelve_fails hold the limits.
    * - DR-51
      - The drawn AND and XOR lose their fight when all four input rails are high.
      - critical
      - The precharge PMOS of those nodes are widened and the cells redrawn, and a cone bench of every logic cell must level off.
-     - Open: the fight-point sizing of the AND and XOR and the cone bench.
+     - MP2 and MP8 give x_n of ectel_and2_1 1.90 um of precharge, and MP1, MP9 and MP2, MP10 give x and x_n of ectel_xor2_1 1.5 um each. reports/fight.md gives a least margin of 105.4 mV (AND) and 107.1 mV (XOR), and ``make cone`` (reports/cone.md) shows every chain level off by depth five at tt, ss and fs. With all four rails high the old sizes left Y_N of the AND and both XOR outputs high at every corner.
    * - DR-52
      - A check at tt and ss misses the fs corner that decides the fight, and a bare switching-point rule has no margin.
      - critical
      - Every output below 10 % of VDD at the fight point at tt, ss and fs, and the cone bench at fs too.
-     - Open: the fight-point check and the cone bench at fs.
+     - reports/fight.py and reports/cone.py run the kit's fs models at the tt and at the ss supply and temperature beside tt and ss, and the rule is judged on the output, below 10 % of VDD. ectel_buf_1's x and x_n precharge went from 0.60 to 0.84 um, which took its output at fs and 1.20 V from 157.6 mV to 0.2 mV. tests/test_fight.py::test_least_margin_is_picked_in_either_order and test_least_margin_weighs_each_corner_supply hold the pick of the worst corner.
    * - local delay cells
      - An encoder and a flip-flop on delay cells 10% apart move the sampling edge by more than a gate delay.
      - critical

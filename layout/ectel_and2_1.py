@@ -28,7 +28,7 @@ TRUE = {
 FALSE = {
     "MN3": ("A_N", "X_N", "N1"), "MN4": ("B", "N1", "VSS"), "MN5": ("B_N", "N1", "VSS"),
     "MN6": ("A", "X_N", "N2"), "MN7": ("B_N", "N2", "VSS"), "MP2": ("CK", "X_N", "VDD"),
-    "MP4": ("CK", "N1", "VDD"), "MP5": ("CK", "N2", "VDD"),
+    "MP4": ("CK", "N1", "VDD"), "MP5": ("CK", "N2", "VDD"), "MP8": ("CK", "X_N", "VDD"),
 }
 
 
@@ -96,6 +96,20 @@ def pin_room(right, top):
 
 def nearest(value, pitch):
     return round(value / pitch) * pitch
+
+
+def clock_bridge(view, *strips):
+    """CK poly under the precharge strips out to the spine, each gate joined down to it."""
+    gates = [(gate, strip.span(width)[0])
+             for strip in strips for gate, (_, width) in zip(strip.gates, strip.devices)]
+    low = min(bottom for _, bottom in gates)
+    bridge = (low - rule("Gat.d") - BRIDGE, low - rule("Gat.d"))
+    view.box("GatPoly", SPINE[0], bridge[0], max(gate[1] for gate, _ in gates), bridge[1])
+
+    # a narrower device ends higher, so its gate is drawn down to its own edge
+    for gate, bottom in gates:
+        view.box("GatPoly", gate[0], bridge[0], gate[1], bottom)
+    return bridge
 
 
 def draw_true(view, frame, w, l):
@@ -172,19 +186,18 @@ def draw_true(view, frame, w, l):
     # B contact beside the stack, fed from above the stack
     b_top = nmos_low + stack.region_width(0) + rule("Gat.d")
     b_x = stack.bars[0][0] - rule("M1.b") - CAP
-    b_y = below(b_top - PAD, ROW_TRACK)
+
+    # the pad may rise into the bridge, because on the next track down its via
+    # shares a column with the CK pin and crowds it
+    b_y = below(b_top + BRIDGE - PAD, ROW_TRACK)
     pad(view, b_x, b_y)
     view.box("GatPoly", b_x - PAD, b_y, b_x + PAD, b_top + BRIDGE)
     view.box("GatPoly", b_x - PAD, b_top, stack.gates[0][1], b_top + BRIDGE)
     b_metal = (b_x - CAP, b_y - CAP, b_x + CAP, b_y + CAP)
     view.pin("Metal1", "B", *cover(b_metal, pin_room(b_metal[2], b_y + VIA / 2 + rule("V1.c1"))))
 
-    # clock: precharge gates joined under the PMOS to the spine
-    low = precharge_top - max(w["MP1"], w["MP3"])
-    bridge = (low - rule("Gat.d") - BRIDGE, low - rule("Gat.d"))
-    view.box("GatPoly", SPINE[0], bridge[0], precharge.gates[1][1], bridge[1])
-    for gate in precharge.gates:
-        view.box("GatPoly", gate[0], bridge[0], gate[1], low)
+    # clock
+    bridge = clock_bridge(view, precharge)
 
     def top(strip, index):
         return nmos_low + strip.devices[index][1] + ENDCAP
@@ -241,14 +254,20 @@ def draw_false(view, frame, w, l, riser, tie_width):
     b_metal = (b_x - CAP, b_y - CAP, b_x + CAP, b_y + CAP)
     view.pin("Metal1", "B_N", *cover(b_metal, pin_room(b_metal[2], b_metal[3])))
 
-    # precharge PMOS low enough that their gate ends clear the loop
+    # precharge PMOS low enough that their gate ends clear the loop, and the
+    # outer strip past the riser at the top of the window
     pmos_top = min(frame.pmos_low[1], loop[0] - rule("Gat.b") - ENDCAP)
-    if pmos_top - max(w["MP2"], w["MP4"], w["MP5"]) < frame.pmos_low[0]:
+    outer_top = frame.pmos_low[1]
+    if pmos_top - max(w["MP2"], w["MP4"]) < frame.pmos_low[0]:
         raise ValueError("precharge PMOS do not fit under the B_N loop")
+    if outer_top - max(w["MP5"], w["MP8"]) < frame.pmos_low[0]:
+        raise ValueError("outer precharge PMOS do not fit in the PMOS window")
     precharge = Strip(left, pmos_top, ["N1", "VDD", "X_N"],
                       [("CK", w["MP4"]), ("CK", w["MP2"])], l, up=False)
-    outer = Strip(riser[1] + rule("Gat.b"), pmos_top, ["N2", "VDD"], [("CK", w["MP5"])], l,
-                  up=False)
+    outer = Strip(riser[1] + rule("Gat.b"), outer_top, ["N2", "VDD", "X_N"],
+                  [("CK", w["MP5"]), ("CK", w["MP8"])], l, up=False)
+    if outer.x1 + rule("Act.b") / 2 > frame.width:
+        raise ValueError("outer precharge PMOS run past the cell edge")
     precharge.draw(view)
     outer.draw(view)
     for bar in (precharge.bars[1], outer.bars[1]):
@@ -267,6 +286,15 @@ def draw_false(view, frame, w, l, riser, tie_width):
     view.box("Metal1", bars[3][0], xn_bar[1], bars[3][2], bars[3][1])
     view.box("Metal1", xn_bar[0], xn_bar[1], bars[3][2], xn_bar[3])
 
+    # the riser branches right above the outer gate ends to the far x_n diffusion
+    far_bar = outer.bars[2]
+    far_x = outer.contact_x(2)
+    far_y = outer_top + ENDCAP + rule("Gat.b") + PAD
+    pad(view, far_x, far_y)
+    view.box("GatPoly", riser[0], far_y - WIRE / 2, far_x, far_y + WIRE / 2)
+    view.box("Metal1", far_x - CAP, far_y - CAP, far_x + CAP, far_y + CAP)
+    view.box("Metal1", far_bar[0], far_bar[1], far_bar[2], far_y)
+
     # node n2 runs under the last VSS bar to its precharge PMOS beyond the riser
     tie_bar = column(nmos_low, nmos_low + tie_width)[1] - rule("M1.c1")
     n2_top = min(bars[5][1], tie_bar) - rule("M1.b")
@@ -276,12 +304,8 @@ def draw_false(view, frame, w, l, riser, tie_width):
     view.box("Metal1", bars[4][0], n2_low, n2_bar[2], n2_top)
     view.box("Metal1", n2_bar[0], n2_bar[1], n2_bar[2], n2_top)
 
-    # clock bridge under every precharge PMOS
-    low = pmos_top - max(w["MP2"], w["MP4"], w["MP5"])
-    bridge = (low - rule("Gat.d") - BRIDGE, low - rule("Gat.d"))
-    view.box("GatPoly", SPINE[0], bridge[0], outer.gates[0][1], bridge[1])
-    for gate in precharge.gates + outer.gates:
-        view.box("GatPoly", gate[0], bridge[0], gate[1], low)
+    # clock
+    bridge = clock_bridge(view, precharge, outer)
 
     def top(index):
         return nmos_low + strip.devices[index][1] + ENDCAP

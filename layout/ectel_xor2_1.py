@@ -106,21 +106,25 @@ def draw_half(view, frame, size, low, rails, inputs, lower):
     passage = (strip.x1 + POLY_ACTIV, strip.x1 + POLY_ACTIV + LINE)
     left_precharge = Strip(frame.nbl_x[0], pmos_low, [node_q, "VDD", node_p],
                            [("CK", size["pre"]), ("CK", size["pre"])], l)
-    right_precharge = Strip(passage[1] + POLY_ACTIV, pmos_low, [node_x, "VDD"],
-                            [("CK", size["pre"])], l)
-    inverter = Strip(right_precharge.x1 + rule("Act.b"), pmos_top, ["VDD", output],
-                     [(node_x, size["inv"])], l, up=False)
-    if inverter.x1 > frame.nbl_x[1]:
-        raise ValueError(f"inverter PMOS ends at {inverter.x1:.3f}, past the pocket's nBuLay")
-    for row in (left_precharge, right_precharge, inverter):
+
+    # X precharge as two fingers around one drain, the inverter on the far VDD diffusion
+    right_pmos = Strip(passage[1] + POLY_ACTIV, pmos_low, ["VDD", node_x, "VDD", output],
+                            [("CK", size["pre_x"]), ("CK", size["pre_x"]), (node_x, size["inv"])], l)
+    inverter_top = right_pmos.span(size["inv"])[1]
+    if inverter_top > pmos_top:
+        raise ValueError(f"inverter PMOS reaches {inverter_top:.3f}, past the PMOS window at {pmos_top:.3f}")
+    if right_pmos.x1 > frame.nbl_x[1]:
+        raise ValueError(f"inverter PMOS ends at {right_pmos.x1:.3f}, past the pocket's nBuLay")
+    for row in (left_precharge, right_pmos):
         row.draw(view)
-    for bar in (left_precharge.bars[1], right_precharge.bars[1], inverter.bars[0]):
+    for bar in (left_precharge.bars[1], right_pmos.bars[0], right_pmos.bars[2]):
         view.box("Metal1", bar[0], RAIL_HALF, bar[2], bar[3])
 
     # clock gates joined under the PMOS
+    clock_gates = left_precharge.gates + right_pmos.gates[:2]
     bridge = (pmos_low - POLY_ACTIV - 0.20, pmos_low - POLY_ACTIV)
-    view.box("GatPoly", SPINE[0], bridge[0], right_precharge.gates[0][1], bridge[1])
-    for gate in left_precharge.gates + right_precharge.gates:
+    view.box("GatPoly", SPINE[0], bridge[0], clock_gates[-1][1], bridge[1])
+    for gate in clock_gates:
         view.box("GatPoly", gate[0], bridge[0], gate[1], pmos_low)
 
     # node Q: channel to the precharge at the far left
@@ -133,25 +137,27 @@ def draw_half(view, frame, size, low, rails, inputs, lower):
     view.box("Metal1", p_bar[0], p_drain[1], p_bar[2], p_bar[3])
     view.box("Metal1", p_drain[0], p_drain[1], p_bar[2], p_drain[3])
 
-    # node X: precharge drain and the inverter gates, contacted on both sides of the gap
-    x_drain = right_precharge.bars[0]
+    # node X: from the pull-down over the first VDD bar to the precharge drain, then up
+    # to the inverter gates, contacted on both sides of the gap
+    x_drain = right_pmos.bars[1]
+    feed = (right_pmos.bars[0][3] + METAL_GAP, right_pmos.bars[0][3] + METAL_GAP + METAL)
     nmos_gate = strip.gates[4]
-    pmos_gate = inverter.gates[0]
+    pmos_gate = right_pmos.gates[2]
     nmos_tap = gate_contact(view, strip.contact_x(5) - 2 * SIDE - METAL_GAP, low - BELOW)
-    pmos_tap_y = pmos_top + BELOW
-    pmos_tap = gate_contact(view, inverter.contact_x(1) - 2 * SIDE - METAL_GAP, pmos_tap_y)
+    pmos_tap_y = inverter_top + BELOW
+    pmos_tap = gate_contact(view, right_pmos.contact_x(3) - 2 * SIDE - METAL_GAP, pmos_tap_y)
     view.box("GatPoly", nmos_gate[0], low - BELOW - PAD, nmos_gate[1], low)
-    view.box("GatPoly", pmos_gate[0], pmos_top, pmos_gate[1], pmos_tap_y + PAD)
-    view.box("Metal1", x_bar[0], x_drain[1], x_bar[2], x_bar[3])
-    view.box("Metal1", x_bar[0], x_drain[1], x_drain[2], x_drain[3])
-    view.box("Metal1", nmos_tap[0], x_drain[1], nmos_tap[2], nmos_tap[3])
+    view.box("GatPoly", pmos_gate[0], inverter_top, pmos_gate[1], pmos_tap_y + PAD)
+    view.box("Metal1", x_bar[0], feed[0], x_bar[2], x_bar[3])
+    view.box("Metal1", x_bar[0], feed[0], x_drain[2], feed[1])
+    view.box("Metal1", nmos_tap[0], feed[0], nmos_tap[2], nmos_tap[3])
     view.box("Metal1", x_drain[0], x_drain[1], x_drain[2], pmos_tap_y + CONT / 2)
     view.box("Metal1", x_drain[0], pmos_tap_y - CONT / 2, pmos_tap[2], pmos_tap_y + CONT / 2)
 
     # output rail over the gap to the inverter PMOS
     rail_low = pmos_tap[3] + METAL_GAP
-    rail_x = inverter.contact_x(1)
-    output_drain = inverter.bars[1]
+    rail_x = right_pmos.contact_x(3)
+    output_drain = right_pmos.bars[3]
     view.box("Metal1", output_bar[0], rail_low, output_bar[2], output_bar[3])
     view.box("Metal1", output_bar[0], rail_low, rail_x + SIDE, rail_low + METAL)
     view.box("Metal1", rail_x - SIDE, output_drain[1], rail_x + SIDE, rail_low + METAL)
@@ -221,7 +227,8 @@ def sizes(path):
         "n": [f"MN{index}" for index in (1, 3, 4, 5, 7, 8, 9, 10)],
         "lower_true": ["MN2"],
         "lower_false": ["MN6"],
-        "pre": [f"MP{index}" for index in range(1, 7)],
+        "pre": [f"MP{index}" for index in range(3, 7)],
+        "pre_x": [f"MP{index}" for index in (1, 2, 9, 10)],
         "inv": ["MP7", "MP8"],
     }
     size = {}

@@ -92,8 +92,8 @@ MACRO ectel_buf_1
   END VSS
   OBS
     LAYER Metal1 ;
+      RECT 3.22 1 3.38 1.97 ;
       RECT 2.2 1.29 2.36 2.25 ;
-      RECT 3.22 1.29 3.38 1.97 ;
       RECT 3.68 1.94 3.94 2.2 ;
       RECT 3.22 1.97 3.68 2.17 ;
       RECT 2.36 2.05 2.87 2.25 ;
@@ -111,7 +111,7 @@ MACRO ectel_buf_1
       RECT 2.36 5.31 2.87 5.51 ;
       RECT 3.68 5.36 3.94 5.62 ;
       RECT 3.22 5.39 3.68 5.59 ;
-      RECT 3.22 5.59 3.38 6.27 ;
+      RECT 3.22 5.59 3.38 6.56 ;
   END
 END ectel_buf_1
 

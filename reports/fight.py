@@ -177,10 +177,13 @@ def main(argv=None):
 
     jobs = [(name, corner) for name in args.cells for corner in args.corners]
     try:
+        unknown = [name for name in args.cells if name not in logic_cells()]
+        if unknown:
+            raise FightError(f"no logic cell {', '.join(unknown)} in char/cells.toml")
         with ThreadPoolExecutor(max_workers=os.cpu_count() or 1) as pool:
             results = list(pool.map(
                 lambda job: simulate(*job, args.netlists, args.runs / f"{job[0]}_{job[1]}"), jobs))
-    except (FightError, spice.SimulationError, OSError, KeyError) as error:
+    except (FightError, spice.SimulationError, OSError, ValueError) as error:
         print(f"fight: {error}", file=sys.stderr)
         return 1
     table = [row for result in results for row in result]

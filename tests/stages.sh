@@ -28,7 +28,7 @@ run_signoff() {
 }
 
 own() {
-    make --no-print-directory -j "$(nproc)" --output-sync=target tapcap quiet firstwave pytest abut
+    make --no-print-directory -j "$(nproc)" --output-sync=target tapcap quiet firstwave fight cone pytest abut
 }
 
 stage "build, extract, characterise" build || status=1

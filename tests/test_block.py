@@ -152,17 +152,17 @@ foreach swire [[$block findNet {net}] getSWires] {{
 
 
 def test_vss_followpin_cut_under_two_buffers_fails(tmp_path):
-    # fan1 and fan2 abut in the row at 22680, their VSS rail at 26460 (DR-34)
-    body = cut_followpin("VSS", 26460, [(72000, 86400)]) + "ectel_check_rails $block"
-    out = refused(final(tmp_path, body), "fan1/VSS at 72000 26240 79200 26680 lies on no VSS followpin")
-    assert "fan2/VSS at 79200 26240 86400 26680 lies on no VSS followpin" in out
+    # fan2 and fan1 abut in the row at 22680, their VSS rail at 26460 (DR-34)
+    body = cut_followpin("VSS", 26460, [(71040, 85440)]) + "ectel_check_rails $block"
+    out = refused(final(tmp_path, body), "fan2/VSS at 71040 26240 78240 26680 lies on no VSS followpin")
+    assert "fan1/VSS at 78240 26240 85440 26680 lies on no VSS followpin" in out
     assert "ectel: 2 rail faults" in out
 
 
 def test_vss_followpin_cut_under_part_of_a_buffer_fails(tmp_path):
-    # fan1 spans 72000 to 79200; its rail still overlaps the followpin on both sides
+    # fan2 spans 71040 to 78240; its rail still overlaps the followpin on both sides
     body = cut_followpin("VSS", 26460, [(74000, 76000)]) + "ectel_check_rails $block"
-    out = refused(final(tmp_path, body), "fan1/VSS at 72000 26240 79200 26680 has no VSS followpin from 74000")
+    out = refused(final(tmp_path, body), "fan2/VSS at 71040 26240 78240 26680 has no VSS followpin from 74000")
     assert "ectel: 1 rail faults" in out
 
 

@@ -234,13 +234,13 @@ def test_overlap_limit_from_a_garbled_fall_raises(value):
 
 
 def test_overlap_limit_from_the_committed_slow_liberty():
-    # slew index 1 (50 ps), load index 1 (2 fF, nearest to A's 3.37 fF), ectel_xor2_1
-    # CK to Y cell_fall 0.1283 ns, + 0.05 skew + 0.05 margin = 0.2283, up to 0.229
+    # slew index 1 (50 ps), load index 1 (2 fF, nearest to A's input capacitance), ectel_and2_1
+    # CK to Y cell_fall 0.109699 ns, + 0.05 skew + 0.05 margin = 0.2097, up to 0.210
     lib = liberty.read(ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
     assert specify.point(lib) == (1, 1)
     limit, (fall, cell, pin) = specify.overlap_limit(lib)
-    assert (fall, cell, pin) == (0.1283, "ectel_xor2_1", "Y")
-    assert limit == pytest.approx(0.229, abs=1e-9)
+    assert (fall, cell, pin) == (0.109699, "ectel_and2_1", "Y")
+    assert limit == pytest.approx(0.210, abs=1e-9)
 
 
 def run_specify(tmp_path, model, slow):
@@ -259,7 +259,7 @@ def test_command_writes_the_limit_of_the_slow_liberty(tmp_path):
     model.write_text(re.sub(r"overlap_limit = [0-9.]+;", "overlap_limit = 9.999;", text))
     result, out = run_specify(tmp_path, model, ROOT / "lib" / "ectel_slow_1p08V_125C.lib")
     assert result.returncode == 0, result.stderr
-    assert "  parameter overlap_limit = 0.229;\n" in out.read_text()
+    assert "  parameter overlap_limit = 0.210;\n" in out.read_text()
 
 
 def test_command_fails_on_a_missing_slow_liberty(tmp_path):
@@ -276,7 +276,7 @@ def test_cell_not_in_the_liberty_gets_the_limit_and_no_specify_block(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "ectel_typ_1p20V_25C.lib, so the model has no specify block" in result.stdout
     written = out.read_text()
-    assert "  parameter overlap_limit = 0.229;\n" in written
+    assert "  parameter overlap_limit = 0.210;\n" in written
     assert "  specify\n" not in written and written.endswith("\nendmodule\n")
 
 

@@ -5,7 +5,7 @@ module ectel_and2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
   input A, A_N, B, B_N, CK, VPW;
 
   // ns, written by char/specify.py from the slow Liberty
-  parameter overlap_limit = 0.229;
+  parameter overlap_limit = 0.210;
 
   // a data rail high overlap_limit after CK fell outlasts any driver's
   // precharge and fights this one, so both rails are X until CK rises
@@ -27,13 +27,13 @@ module ectel_and2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
 
   // specify block written by char/specify.py from ectel_typ_1p20V_25C.lib
   specify
-    (A => Y) = 0.0709;
-    (A => Y_N) = 0.0717;
-    (A_N => Y_N) = 0.0809;
-    (B => Y) = 0.0863;
-    (B => Y_N) = 0.0876;
-    (B_N => Y_N) = 0.0878;
-    (CK => Y) = (0.0859, 0.0755);
-    (CK => Y_N) = (0.0870, 0.0819);
+    (A => Y) = 0.0786;
+    (A => Y_N) = 0.0819;
+    (A_N => Y_N) = 0.0901;
+    (B => Y) = 0.0995;
+    (B => Y_N) = 0.0977;
+    (B_N => Y_N) = 0.0976;
+    (CK => Y) = (0.0985, 0.0756);
+    (CK => Y_N) = (0.0968, 0.0552);
   endspecify
 endmodule

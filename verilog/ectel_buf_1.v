@@ -5,7 +5,7 @@ module ectel_buf_1 (Y, Y_N, A, A_N, CK, VPW);
   input A, A_N, CK, VPW;
 
   // ns, written by char/specify.py from the slow Liberty
-  parameter overlap_limit = 0.229;
+  parameter overlap_limit = 0.210;
 
   // a data rail high overlap_limit after CK fell outlasts any driver's
   // precharge and fights this one, so both rails are X until CK rises
@@ -25,9 +25,9 @@ module ectel_buf_1 (Y, Y_N, A, A_N, CK, VPW);
 
   // specify block written by char/specify.py from ectel_typ_1p20V_25C.lib
   specify
-    (A => Y) = 0.0779;
-    (A_N => Y_N) = 0.0778;
-    (CK => Y) = (0.0764, 0.0716);
-    (CK => Y_N) = (0.0763, 0.0716);
+    (A => Y) = 0.0796;
+    (A_N => Y_N) = 0.0796;
+    (CK => Y) = (0.0780, 0.0634);
+    (CK => Y_N) = (0.0780, 0.0634);
   endspecify
 endmodule

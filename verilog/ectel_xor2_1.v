@@ -5,7 +5,7 @@ module ectel_xor2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
   input A, A_N, B, B_N, CK, VPW;
 
   // ns, written by char/specify.py from the slow Liberty
-  parameter overlap_limit = 0.229;
+  parameter overlap_limit = 0.210;
 
   // a data rail high overlap_limit after CK fell outlasts any driver's
   // precharge and fights this one, so both rails are X until CK rises
@@ -25,15 +25,15 @@ module ectel_xor2_1 (Y, Y_N, A, A_N, B, B_N, CK, VPW);
 
   // specify block written by char/specify.py from ectel_typ_1p20V_25C.lib
   specify
-    (A => Y) = 0.0872;
-    (A => Y_N) = 0.0887;
-    (A_N => Y) = 0.0864;
-    (A_N => Y_N) = 0.0860;
-    (B => Y) = 0.0907;
-    (B => Y_N) = 0.0901;
-    (B_N => Y) = 0.0911;
-    (B_N => Y_N) = 0.0905;
-    (CK => Y) = (0.0903, 0.0869);
-    (CK => Y_N) = (0.0902, 0.0861);
+    (A => Y) = 0.0901;
+    (A => Y_N) = 0.0916;
+    (A_N => Y) = 0.0892;
+    (A_N => Y_N) = 0.0889;
+    (B => Y) = 0.0937;
+    (B => Y_N) = 0.0930;
+    (B_N => Y) = 0.0944;
+    (B_N => Y_N) = 0.0935;
+    (CK => Y) = (0.0928, 0.0597);
+    (CK => Y_N) = (0.0929, 0.0595);
   endspecify
 endmodule

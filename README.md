@@ -25,8 +25,9 @@ The other cells of the library (flip-flop, OR, drive 2, encoder, decoder, delay 
 | benches | benches/*.sp with their post scripts, run on the extracted cells by `signoff run` for the specification's rows |
 | quiet-neighbour report | reports/quiet.py, written to build/reports/quiet.md; reports/quiet.md is one run of it |
 | first-wave report | reports/first_wave.py, written to build/reports/first_wave.md; reports/first_wave.md is one run of it |
+| fight point and cone | reports/fight.py and reports/cone.py, written to build/reports/fight.md and cone.md; reports/fight.md and reports/cone.md are one run of each |
 
-doc/library.md describes the frame, the pins, the timing and power views, the Verilog models, the balance figures, the quiet-neighbour report, the tap bench, the layout faults, the routed block and the sign-off of two-row cells. doc/design_review.rst lists each design-review finding with its severity and the test or run that covers it.
+doc/library.md describes the frame, the pins, the timing and power views, the Verilog models, the balance figures, the fight point and the cone bench, the quiet-neighbour report, the tap bench, the layout faults, the routed block and the sign-off of two-row cells. doc/design_review.rst lists each design-review finding with its severity and the test or run that covers it.
 
 ## Use
 
@@ -35,7 +36,7 @@ doc/library.md describes the frame, the pins, the timing and power views, the Ve
     make block      # place and route block/core with OpenROAD-flow-scripts into build/block/
     make test       # what CI runs: build, extract, characterise, routed block, signoff run, own tests, pending list
 
-`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make quiet` writes the quiet-neighbour report of ectel_buf_1 beside sg13g2_buf_1, and2_1, xor2_1 and dfrbp_1, `make firstwave` times both waves of ectel_and2_1 and ectel_xor2_1 for every input value in both orders of arrival, `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation for the three logic cells, `make equivalence` compares the built Liberty of ectel_and2_1 with every cycle at the first schedule's gaps and step, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
+`signoff sim signoff/ectel.toml balance_buf_1` prints the balance figures of ectel_buf_1 without a sign-off. `make views` copies the generated LEF, Liberty and Verilog models over the committed files, after a change to a layout, a schematic, a model or the characteriser. `make quiet` writes the quiet-neighbour report of ectel_buf_1 beside sg13g2_buf_1, and2_1, xor2_1 and dfrbp_1, `make firstwave` times both waves of ectel_and2_1 and ectel_xor2_1 for every input value in both orders of arrival, `make fight` holds every output of every logic cell low with CK low and every data rail high at tt, ss and fs, `make cone` runs chains of each logic cell twelve stages deep at the same corners, `make tapcap` simulates the tap's capacitance on VPW, `make interpolation` compares the characteriser's runs at the grid's midpoints with the tables' interpolation for the three logic cells, `make equivalence` compares the built Liberty of ectel_and2_1 with every cycle at the first schedule's gaps and step, and `make abut` runs the kit's DRC deck on the TEL cells placed among kit cells.
 
 ## Required tools
 

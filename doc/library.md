@@ -29,7 +29,7 @@ The iDDPL buffer of the TEL paper (section II.B), six NMOS and six PMOS. The tru
 
 | device | net (drain, gate, source) | W/L (um) | role |
 |---|---|---|---|
-| MP1, MP2 | X, CK, VDD | 0.60/0.13 | precharge of the dynamic node |
+| MP1, MP2 | X, CK, VDD | 0.84/0.13 | precharge of the dynamic node |
 | MP3, MP4 | M, CK, VDD | 0.60/0.13 | precharge of the middle of the stack |
 | MN1, MN3 | X, A, M | 0.74/0.13 | upper pull-down |
 | MN2, MN4 | M, A, VSS | 0.74/0.13 | lower pull-down |
@@ -44,14 +44,15 @@ The clock reaches both halves through a poly spine at x = 1.30 to 1.50 that cros
 
 ### ectel_and2_1
 
-The iDDPL AND/NAND, 16 sites (7.68 x 7.56 um), nine NMOS and seven PMOS. Y = CK·A·B, and Y_N = CK·(A_N·(B + B_N) + A·B_N), the false rail written as its network is drawn rather than as CK·(A_N + B_N). Every pull-down path holds one device of each input pair, A above B, so neither rail rises before both pairs carry a value, and every path is two devices deep (the NAND approach of the TEL paper, section II.B). Each product term has a stack node of its own (M, N1 and N2), because a node shared by both rails would hang a second precharged node on the evaluating rail for some values only.
+The iDDPL AND/NAND, 16 sites (7.68 x 7.56 um), nine NMOS and eight PMOS. Y = CK·A·B, and Y_N = CK·(A_N·(B + B_N) + A·B_N), the false rail written as its network is drawn rather than as CK·(A_N + B_N). Every pull-down path holds one device of each input pair, A above B, so neither rail rises before both pairs carry a value, and every path is two devices deep (the NAND approach of the TEL paper, section II.B). Each product term has a stack node of its own (M, N1 and N2), because a node shared by both rails would hang a second precharged node on the evaluating rail for some values only.
 
 | device | net (drain, gate, source) | W/L (um) | role |
 |---|---|---|---|
-| MP1, MP2 | X and X_N, CK, VDD | 0.60/0.13 | precharge of the dynamic nodes |
+| MP1 | X, CK, VDD | 0.60/0.13 | precharge of the true dynamic node |
+| MP2, MP8 | X_N, CK, VDD | 0.78/0.13, 1.12/0.13 | precharge of the false dynamic node |
 | MP3, MP4, MP5 | M, N1 and N2, CK, VDD | 0.60/0.13 | precharge of the stack nodes |
 | MN1 | X, A, M | 0.74/0.13 | true rail, upper |
-| MN2 | M, B, VSS | 0.60/0.13 | true rail, lower |
+| MN2 | M, B, VSS | 0.42/0.13 | true rail, lower |
 | MN3 | X_N, A_N, N1 | 0.74/0.13 | false rail, term A_N·(B + B_N), upper |
 | MN4, MN5 | N1, B and B_N, VSS | 0.74/0.13 | false rail, term A_N·(B + B_N), lower |
 | MN6 | X_N, A, N2 | 0.74/0.13 | false rail, term A·B_N, upper |
@@ -59,24 +60,26 @@ The iDDPL AND/NAND, 16 sites (7.68 x 7.56 um), nine NMOS and seven PMOS. Y = CK�
 | MP6, MP7 | Y and Y_N, X and X_N, VDD | 1.12/0.13 | output inverters |
 | MN8, MN9 | Y and Y_N, X and X_N, VSS | 0.74/0.13 | output inverters |
 
-X carries one pull-down drain and X_N two, and N1 carries one more drain than M and N2, so MN2 and MN7 are narrower than the other stack devices. MN2 was sized on the schematic and MN7 again on the extracted netlist, and the first-wave delays of the four values agree within 2% in each order of arrival (reports/first_wave.md). The true rail's stack and both output inverters are drawn below the VSS rail and the five false-rail devices above it, in one strip. A, B and X_N cross under the VSS rail in poly, and the N2 precharge PMOS sits beside the upper NMOS window.
+X_N is precharged by 1.90 um against 0.60 um on X, because with CK low and all four data rails high both false-rail paths conduct, and at 0.60 um x_n settled at 0.21 V at fs with Y_N high (reports/fight.md). MP2 is as wide as the B_N poly loop above the upper strip allows, and MP8 stands beside the N2 precharge past the X_N riser, which branches over to it in poly above the gate ends. X_N carries two pull-down drains and the wider precharge, and X one drain, so MN2 is narrowed to slow the true rail towards the false one. N1 carries one more drain than M and N2, so MN7 is narrower too. Both were sized on the extracted netlist. The two orders of arrival want MN2 about 40 nm apart, and at 0.42 um the first-wave delays of the four values agree within 4.2% (reports/first_wave.md), against 2% before the precharge was widened. The true rail's stack and both output inverters are drawn below the VSS rail and the five false-rail devices above it, in one strip. A, B and X_N cross under the VSS rail in poly.
 
 ### ectel_xor2_1
 
-The iDDPL XOR/XNOR, ten NMOS and eight PMOS. Y = CK·(A·B_N + A_N·B) and Y_N = CK·(A·B + A_N·B_N). Each rail has a network of its own, with the A pair above the B pair, drawn below the VSS rail for Y and mirrored above it for Y_N. A differential cascode network would share the B devices between the rails with two fewer NMOS and two fewer PMOS, but its shared stack nodes would be needed in both halves of the frame, where no Metal1 net can cross the VSS rail.
+The iDDPL XOR/XNOR, ten NMOS and ten PMOS. Y = CK·(A·B_N + A_N·B) and Y_N = CK·(A·B + A_N·B_N). Each rail has a network of its own, with the A pair above the B pair, drawn below the VSS rail for Y and mirrored above it for Y_N. A differential cascode network would share the B devices between the rails with two fewer NMOS and two fewer PMOS, but its shared stack nodes would be needed in both halves of the frame, where no Metal1 net can cross the VSS rail.
 
 | device | net (drain, gate, source) | W/L (um) | role |
 |---|---|---|---|
-| MP1, MP2 | X and X_N, CK, VDD | 0.60/0.13 | precharge of the dynamic nodes |
+| MP1, MP9 and MP2, MP10 | X and X_N, CK, VDD | 0.75/0.13 | precharge of the dynamic nodes, two fingers each |
 | MP3 to MP6 | P, Q, P_N and Q_N, CK, VDD | 0.60/0.13 | precharge of the stack nodes |
 | MN1, MN2 | X, A, P and P, B_N, VSS | 0.74/0.13, 0.70/0.13 | true rail, term A·B_N |
 | MN3, MN4 | X, A_N, Q and Q, B, VSS | 0.74/0.13 | true rail, term A_N·B |
-| MN5, MN6 | X_N, A, P_N and P_N, B, VSS | 0.74/0.13, 0.66/0.13 | false rail, term A·B |
+| MN5, MN6 | X_N, A, P_N and P_N, B, VSS | 0.74/0.13, 0.67/0.13 | false rail, term A·B |
 | MN7, MN8 | X_N, A_N, Q_N and Q_N, B_N, VSS | 0.74/0.13 | false rail, term A_N·B_N |
 | MP7, MP8 | Y and Y_N, X and X_N, VDD | 1.12/0.13 | output inverters |
 | MN9, MN10 | Y and Y_N, X and X_N, VSS | 0.74/0.13 | output inverters |
 
-The cell is 17 sites (8.16 x 7.56 um). A and A_N cross under the VSS rail in poly straight up. B and B_N change places between the halves, so they cross under the lower strip, where B_N hops over B in Metal1. The node Q (Q_N above) is wired over the NMOS strip to its precharge PMOS at the far left, which loads it more than P, and the two halves are not drawn at the same distance from the VSS rail. MN2 and MN6 are therefore narrowed to 0.70 and 0.66 um, which was found on the extracted netlist and brings the first-wave delays of the four values within 1% in each order of arrival (reports/first_wave.md). With all four lower devices at 0.74 um the spread was 4.95% at tt and 5.27% at ss.
+The cell is 17 sites (8.16 x 7.56 um). A and A_N cross under the VSS rail in poly straight up. B and B_N change places between the halves, so they cross under the lower strip, where B_N hops over B in Metal1. The node Q (Q_N above) is wired over the NMOS strip to its precharge PMOS at the far left, which loads it more than P, and the two halves are not drawn at the same distance from the VSS rail. MN2 and MN6 are therefore narrowed to 0.70 and 0.67 um, which was found on the extracted netlist and brings the first-wave delays of the four values within 1% in each order of arrival (reports/first_wave.md). With all four lower devices at 0.74 um the spread was 4.95% at tt and 5.27% at ss.
+
+X and X_N are each precharged by two 0.75 um fingers on either side of one drain. With CK low and all four data rails high, a single 0.6 um device left X near 0.3 V at fs and Y high, and 1.5 um holds Y and Y_N within 1 mV of VSS at every corner (reports/fight.md). The inverter PMOS shares the far VDD diffusion of the second finger, which keeps the cell at 17 sites.
 
 ### Area and devices
 
@@ -85,8 +88,8 @@ Areas are those that the lvs check of `signoff run` reports (CELL.area_um2). The
 | cell | area (um2) | kit cell | kit area (um2) | ratio | devices | Table III |
 |---|---|---|---|---|---|---|
 | ectel_buf_1 | 54.43 | sg13g2_buf_1 | 7.26 | 7.50 | 6N + 6P | 6N + 6P |
-| ectel_and2_1 | 58.06 | sg13g2_and2_1 | 9.07 | 6.40 | 9N + 7P | 10N + 6P |
-| ectel_xor2_1 | 61.69 | sg13g2_xor2_1 | 14.52 | 4.25 | 10N + 8P | 12N + 6P |
+| ectel_and2_1 | 58.06 | sg13g2_and2_1 | 9.07 | 6.40 | 9N + 8P | 10N + 6P |
+| ectel_xor2_1 | 61.69 | sg13g2_xor2_1 | 14.52 | 4.25 | 10N + 10P | 12N + 6P |
 
 ### ectel_tapiso_1
 
@@ -239,10 +242,10 @@ Each output rail of a model is its function gated by CK (`assign Y = CK & A`), s
 
 | part | value (ns) |
 |---|---|
-| largest CK-to-output fall delay at ss, at the specify point (ectel_xor2_1, CK to Y) | 0.1283 |
+| largest CK-to-output fall delay at ss, at the specify point (ectel_and2_1, CK to Y) | 0.109699 |
 | CK skew budget between a driver and its loads | 0.05 |
 | margin for loads above the 2 fF table point (covers about 14 fF at ss) | 0.05 |
-| `overlap_limit`, rounded up to 1 ps | 0.229 |
+| `overlap_limit`, rounded up to 1 ps | 0.210 |
 
 The rails of ectel_and2_1 and ectel_xor2_1 follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit.
 
@@ -272,12 +275,47 @@ The VPW capacitance of ectel_tapiso_1 is 45.3 fF at tt and 42.8 fF at ss.
 
 | cell | corner | A pair first: least, largest (ps) | spread | B pair first: least, largest (ps) | spread |
 |---|---|---|---|---|---|
-| ectel_and2_1 | tt | 76.6, 78.0 | 1.80% | 61.6, 62.6 | 1.52% |
-| ectel_and2_1 | ss | 118.3, 120.5 | 1.90% | 93.9, 95.6 | 1.81% |
-| ectel_xor2_1 | tt | 80.6, 81.2 | 0.76% | 65.9, 66.6 | 0.95% |
-| ectel_xor2_1 | ss | 124.7, 125.5 | 0.59% | 100.9, 101.9 | 1.03% |
+| ectel_and2_1 | tt | 87.1, 89.6 | 2.91% | 70.3, 73.1 | 3.92% |
+| ectel_and2_1 | ss | 136.9, 141.4 | 3.28% | 109.8, 114.5 | 4.16% |
+| ectel_xor2_1 | tt | 83.8, 84.3 | 0.67% | 69.5, 70.0 | 0.72% |
+| ectel_xor2_1 | ss | 130.5, 131.1 | 0.52% | 107.3, 108.3 | 0.90% |
 
 A first-wave rail is faster when the lower device of its path (the B pair) arrives first, because the stack node is then already discharged, so the two orders are not mixed in a spread. tests/test_first_wave.py runs the report's deck with 3.5 fF loads against the characteriser's own transient and crossings for A = B = 1 at tt, and holds both waves within 10%.
+
+## Fight point and cone
+
+A data rail that is still high when CK falls keeps the footless stack conducting against the precharge PMOS until the driving gate has precharged. Where the precharged node wins, the output falls at once and the next stage's inputs fall one precharge delay after CK. Where it loses, the output stays high until the inputs fall, so each stage of a cone adds its own delay and charge. Every dynamic node that drives an output inverter is therefore sized to hold that output below 10% of VDD at the DC fight point, with CK low and every data rail at VDD. All rails high puts both paths of a false AND network and both paths of each XOR network in conduction, which valid dual-rail data never does, so the rule keeps a margin for the chain.
+
+`make fight` runs `reports/fight.py`, one ngspice operating point on the extracted netlist for each cell and corner, at tt, ss and the kit's fs models (fast NMOS, slow PMOS) at the tt and at the ss supply and temperature. It takes the driving nodes of each output from the netlist and fails when any output is not below the limit. reports/fight.md is one run of it as committed.
+
+| cell | precharge of each dynamic node (um) | least node level (V), corner | largest output (mV) | least margin (mV) |
+|---|---|---|---|---|
+| ectel_buf_1 | 0.84 | 0.816, fs at 1.08 V | 0.5 | 107.5 |
+| ectel_and2_1 | X 0.60, X_N 1.90 | 0.739 (x_n), fs at 1.08 V | 3.9 | 105.4 |
+| ectel_xor2_1 | 1.50 | 0.787 (x), fs at 1.08 V | 0.9 | 107.1 |
+
+`make cone` runs `reports/cone.py` at the same four corners. Each chain holds twelve stages of one cell and a load stage, every stage drives both input pairs of the next rail for rail, and every stage has a supply of its own. Ideal ramps drive stage one, whose rails fall with CK, once with each value. The overlap of a depth is the time from the midpoint of CK's fall to the midpoint of the fall of that depth's high output rail, which is the overlap at the next stage's inputs. The run fails when the twelfth stage adds more than 1% of charge or 1 ps of overlap to the eleventh, and the plateau depth is the first from which no stage adds more. Figures are the larger of the two values. reports/cone.md is one run as committed.
+
+| cell | corner | plateau overlap (ps) | plateau depth | charge at depth 1 (fC) | at depth 2 (fC) | at the plateau (fC) |
+|---|---|---|---|---|---|---|
+| ectel_buf_1 | tt | 87.3 | 5 | 15.4 | 22.5 | 27.7 |
+| ectel_buf_1 | ss | 125.7 | 4 | 14.0 | 20.1 | 24.0 |
+| ectel_buf_1 | fs at 1.20 V, 25 C | 104.1 | 5 | 15.5 | 22.5 | 30.8 |
+| ectel_buf_1 | fs at 1.08 V, 125 C | 110.3 | 5 | 14.1 | 20.1 | 24.9 |
+| ectel_and2_1 | tt | 91.4 | 3 | 24.3 | 35.7 | 38.5 |
+| ectel_and2_1 | ss | 133.3 | 3 | 22.1 | 31.9 | 33.9 |
+| ectel_and2_1 | fs at 1.20 V, 25 C | 103.0 | 4 | 24.4 | 35.7 | 40.8 |
+| ectel_and2_1 | fs at 1.08 V, 125 C | 116.6 | 3 | 22.2 | 32.0 | 34.9 |
+| ectel_xor2_1 | tt | 78.1 | 4 | 26.5 | 39.2 | 43.5 |
+| ectel_xor2_1 | ss | 114.6 | 4 | 24.0 | 35.0 | 38.1 |
+| ectel_xor2_1 | fs at 1.20 V, 25 C | 83.1 | 4 | 26.6 | 38.9 | 44.8 |
+| ectel_xor2_1 | fs at 1.08 V, 125 C | 95.6 | 4 | 24.1 | 34.9 | 38.7 |
+
+With an XOR's inputs wired from one pair, every stage after the first carries 0, so its chain exercises the false rail only. The fight-point check covers the true rail.
+
+The same report holds a hand check of the fight current. With the clocked PMOS of the extracted ectel_buf_1 on a supply of their own, the operating point at tt with CK low and A high gives 201.3 uA, which is 20.13 fC per 100 ps. Transients with A falling 100 to 400 ps after CK draw from that supply a fitted 20.12 fC per 100 ps of overlap. tests/test_cone.py holds the two within 10%, and compares the chain's first stage with a deck of two buffers written apart from the bench, its cycle charge within 2% and its output fall within 1 ps.
+
+tests/test_fight.py and tests/test_cone.py hold the checks' limits with cases just past each of them (an output at 10.5% of VDD, a last stage that adds 1.05% of charge or 1.05 ps), pick the least margin and the larger value in either order, and refuse a missing or garbled run. The fault entries half_precharge_fight_buf_1 and half_precharge_cone_buf_1 draw every precharge PMOS of ectel_buf_1 at half its width (tests/faults/half_precharge_buf_1.patch). The fight-point check then finds x between 0.26 and 0.33 V and the outputs high at every corner, and the buffer's chain adds 7.7% of charge and 39 ps a stage at its end at tt.
 
 ## Balance
 
@@ -296,36 +334,36 @@ The figures below come from the spec check of `signoff run` in `make test`.
 
 | C_add (fF) | q_cycle_fc tt, ss | e_cycle_fj tt, ss | ned_pct tt, ss | first-rail delay, value 1 and value 0 (ps), tt | the same at ss | mf_tot tt, ss |
 |---|---|---|---|---|---|---|
-| 0 | 30.06, 27.15 | 36.07, 29.32 | 0.0007, 0.0011 | 67.4, 67.3 | 102.1, 102.0 | 0.999, 0.999 |
-| 3.2 | 34.20, 30.87 | 41.03, 33.34 | 0.0003, 0.0010 | 67.4, 77.8 | 102.1, 118.4 | 1.92, 1.95 |
-| 6.4 | 38.21, 34.48 | 45.85, 37.23 | 0.0008, 0.0003 | 67.4, 87.4 | 102.1, 133.4 | 2.84, 2.90 |
-| 9.6 | 42.16, 38.02 | 50.59, 41.07 | 0.0009, 0 | 67.4, 96.6 | 102.1, 147.8 | 3.76, 3.86 |
+| 0 | 30.78, 27.85 | 36.93, 30.08 | 0.0006, 0.0011 | 69.3, 69.2 | 105.4, 105.3 | 0.999, 0.999 |
+| 3.2 | 34.92, 31.58 | 41.90, 34.10 | 0, 0.0006 | 69.3, 79.8 | 105.4, 121.8 | 1.92, 1.95 |
+| 6.4 | 38.93, 35.18 | 46.71, 37.99 | 0.0005, 0.0003 | 69.3, 89.4 | 105.4, 136.8 | 2.84, 2.90 |
+| 9.6 | 42.87, 38.72 | 51.45, 41.82 | 0.0007, 0 | 69.3, 98.6 | 105.4, 151.3 | 3.76, 3.85 |
 
 | row | limit | worst | state |
 |---|---|---|---|
 | ned_buf_1 | at most 0.2% | 0.0011% (ss, C_add 0) | met |
 | spread_buf_1 | at most 5% at C_add 0 | 0.12% (ss) | met |
-| ned_buf_1_mismatch, 30 samples at tt and 9.6 fF | at most 0.2% | 0.0014% (sample 8) | met |
+| ned_buf_1_mismatch, 30 samples at tt and 9.6 fF | at most 0.2% | 0.0014% (sample 1) | met |
 | mf_buf_1, stretch | at least 4 at 9.6 fF | 3.76 (tt) | missed |
-| energy_buf_1, stretch | at most 9.76 fJ at C_add 0 | 36.07 fJ (tt) | missed |
+| energy_buf_1, stretch | at most 9.76 fJ at C_add 0 | 36.93 fJ (tt) | missed |
 
-The nominal loads measure 3.48 fF at tt and 3.36 fF at ss, so 9.6 fF on the false rail gives mf_tot under 4. The stretch row's bound 4 is the paper's 1 + 9.6 / 3.2. The cycle energy is 3.7 times the paper's 65 nm figure. Every dynamic node, both rails and both load inputs charge once each cycle whatever the value, about 21 fF in all at tt, which is why ned_pct stays near the print resolution. The added load moves the first-wave delay of its rail by about 3 ps per fF, so the spread at C_add 9.6 fF is 36%. The spread row is judged at C_add 0 only, and the wave-order check must allow for the loaded rail's later first wave.
+The nominal loads measure 3.48 fF at tt and 3.36 fF at ss, so 9.6 fF on the false rail gives mf_tot under 4. The stretch row's bound 4 is the paper's 1 + 9.6 / 3.2. The cycle energy is 3.8 times the paper's 65 nm figure. Every dynamic node, both rails and both load inputs charge once each cycle whatever the value, about 22 fF in all at tt, which is why ned_pct stays near the print resolution. The added load moves the first-wave delay of its rail by about 3 ps per fF, so the spread at C_add 9.6 fF is 35% at tt and 36% at ss. The spread row is judged at C_add 0 only, and the wave-order check must allow for the loaded rail's later first wave.
 
 The figures that signoff does not simulate again are compared in tests/test_balance.py with figures computed from the extracted netlist's capacitances and with the committed Liberty:
 
 | figure | against | seen | tolerance |
 |---|---|---|---|
-| q_cycle_fc, tt, C_add 0 | VDD times the extracted wiring, gate-oxide and zero-bias junction capacitance of the six dynamic nodes and the load inputs | 30.06 against 25.59 fC | 25% |
+| q_cycle_fc, tt, C_add 0 | VDD times the extracted wiring, gate-oxide and zero-bias junction capacitance of the six dynamic nodes and the load inputs | 30.78 against 25.95 fC | 25% |
 | q_cycle_fc at 9.6 fF less that at 0, tt | VDD times 9.6 fF | 12.10 against 11.52 fC | 10% |
-| mf_tot, tt, 9.6 fF | the same with the load input capacitance computed from the extracted netlist (3.45 fF) | 3.763 against 3.782 | 10% |
-| value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.3 against 28.2 ps | 15% |
-| first-rail delay of value 1 and value 0 at C_add 0, tt | A to Y and A_N to Y_N in the typical Liberty at 30 ps slew and the measured loads (3.48 and 3.47 fF) | 67.36 against 73.43 ps, 67.29 against 73.33 ps | 15% |
+| mf_tot, tt, 9.6 fF | the same with the load input capacitance computed from the extracted netlist (3.45 fF) | 3.759 against 3.782 | 10% |
+| value 0 first-rail delay at 9.6 fF less that at 0, tt | A_N to Y_N in the typical Liberty at 30 ps slew, between the measured load and 9.6 fF more | 29.4 against 28.3 ps | 15% |
+| first-rail delay of value 1 and value 0 at C_add 0, tt | A to Y and A_N to Y_N in the typical Liberty at 30 ps slew and the measured loads (3.48 fF each) | 69.27 against 75.33 ps, 69.20 against 75.23 ps | 15% |
 
-The computed cycle charge counts the wiring, the gate oxide and the zero-bias junctions only. The gate overlap and fringe capacitances of the models and the short-circuit current of the output inverters are not in it, and the bench's figure lies 17% above it. The bench's inputs fall with CK, so the fight of the footless stack against its precharge devices in a chain is not in either figure (pending row library:bench:chain_drive). The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail. The first-rail comparison refuses a copy of the bench whose delays are triggered on CK (367 ps).
+The computed cycle charge counts the wiring, the gate oxide and the zero-bias junctions only. The gate overlap and fringe capacitances of the models and the short-circuit current of the output inverters are not in it, and the bench's figure lies 19% above it. The bench's inputs fall with CK, so the fight of the footless stack against its precharge devices in a chain is not in either figure (pending row library:bench:chain_drive). The value 1 delay must stay within 1% as C_add grows, which holds the added load on the false rail. The first-rail comparison refuses a copy of the bench whose delays are triggered on CK (367 ps).
 
 ### Widened pull-down
 
-tests/faults/widened_pulldown_buf_1.patch widens the true rail's stack (MN1 and MN2) from 0.74 to 1.11 um in the schematic and the layout generator. It is planted twice in signoff/ectel.toml. Against spread_buf_1 it is caught: the spread rises to 10.4% at tt and 12.5% at ss. Against ned_buf_1 it is not caught, because ned_pct stays at most 0.0019% (ss, 9.6 fF) while the cycle charge grows to 33.50 fC at tt. The pending row ectel:faults:widened_pulldown_ned_buf_1 keeps that miss. The widened layout breaks M1.b once beside the A contact, which the fault entries do not judge, since they run only the balance rows.
+tests/faults/widened_pulldown_buf_1.patch widens the true rail's stack (MN1 and MN2) from 0.74 to 1.11 um in the schematic and the layout generator. It is planted twice in signoff/ectel.toml. Against spread_buf_1 it is caught: the spread rises to 11.4% at tt and 13.4% at ss. Against ned_buf_1 it is not caught, because ned_pct stays at most 0.0022% (ss, 9.6 fF) while the cycle charge grows to 34.21 fC at tt. The pending row ectel:faults:widened_pulldown_ned_buf_1 keeps that miss. The widened layout breaks M1.b once beside the A contact, which the fault entries do not judge, since they run only the balance rows.
 
 ## Quiet neighbour
 
@@ -350,8 +388,8 @@ The figures below are those of reports/quiet.md, written by `python3 reports/qui
 
 | cell | corner | peak VDD current (uA) | peak bulk current (uA) | q_cycle (fC) | cycle spread (%) | window (ps) | q_outside (fC) | outside spread (%) | bulk charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|
-| ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.002 | 1096 | 16.45 | 0.0274 | 2.555 |
-| ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.004 | 1146 | 14.99 | 0.0283 | 2.771 |
+| ectel_buf_1 | tt | 415.3 | 88.60 | 30.82 | 0.001 | 1098 | 17.05 | 0.0247 | 2.535 |
+| ectel_buf_1 | ss | 275.7 | 66.88 | 27.85 | 0.002 | 1149 | 15.54 | 0.0296 | 2.755 |
 | sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2503 | 0.270 |
 | sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.8167 | 0.297 |
 | sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 397 | 1.24 | 15.4972 | 0.347 |
@@ -361,20 +399,20 @@ The figures below are those of reports/quiet.md, written by `python3 reports/qui
 | sg13g2_dfrbp_1 | tt | 197.9 | 22.57 | 35.83 | 49.194 | 186 | 21.62 | 32.3251 | 1.650 |
 | sg13g2_dfrbp_1 | ss | 110.1 | 16.80 | 32.10 | 48.838 | 288 | 19.55 | 32.7035 | 1.736 |
 
-The TEL buffer draws the same 30.1 fC in every cycle to within 0.004% and spreads its charge outside the window by 0.027% at tt and 0.028% at ss, which `signoff sim signoff/ectel.toml quiet_buf_1` also gives for enclosed_buf_1 (0.0274% and 0.0283%). These spreads are about 0.008 fC, at the resolution of the integration. Integrating the same run through a linear interpolation of the running charge, in place of the trapezoidal integral of char/measure.py, gave 0.0205% and 0.0308%. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%. The spread passes 100% where an input edge couples charge back into the supply through the gate capacitance while the output holds, and the cycle's net charge is negative (-1.30 fC in sg13g2_and2_1 when B alone rises from 00 at tt). sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
+The TEL buffer draws the same 30.8 fC in every cycle to within 0.002% and spreads its charge outside the window by 0.025% at tt and 0.030% at ss. These spreads are about 0.008 fC, at the resolution of the integration. Before the buffer's precharge was widened, integrating the run through a linear interpolation of the running charge, in place of the trapezoidal integral of char/measure.py, moved the spreads by up to 0.007 of a percentage point. A kit cell draws next to nothing in a cycle where its inputs keep their values, so its cycle charge spreads by about 100%. The spread passes 100% where an input edge couples charge back into the supply through the gate capacitance while the output holds, and the cycle's net charge is negative (-1.30 fC in sg13g2_and2_1 when B alone rises from 00 at tt). sg13g2_dfrbp_1 draws 21.6 fC outside the window, because its master latch follows D in the low phase, and that charge spreads by 32% over values.
 
-The buffer's peak supply current is 2.3 times that of sg13g2_buf_1 at tt. It comes at the end of CK's fall, where both rails and every dynamic node charge at once. Its NMOS bulk current peaks at 80 uA into VPW, against 13 uA into the substrate for the kit buffer, since the pocket moves every NMOS junction's current onto VPW, and the taps must absorb it (see Tap bench).
+The buffer's peak supply current is 2.6 times that of sg13g2_buf_1 at tt. It comes at the end of CK's fall, where both rails and every dynamic node charge at once. Its NMOS bulk current peaks at 89 uA into VPW, against 13 uA into the substrate for the kit buffer, since the pocket moves every NMOS junction's current onto VPW, and the taps must absorb it (see Tap bench).
 
 tests/test_quiet.py compares the report's figures of ectel_buf_1 at tt with tests/cases/second_quiet.sp, a deck written apart from the script that drives the buffer as balance_buf_1 does and measures with ngspice's own `.meas`. The comparison refuses the report's run with the supply and bulk currents doubled or reversed, and with the window cut at half swing.
 
 | figure | report | second deck | tolerance |
 |---|---|---|---|
-| peak VDD current | 361.6 uA | 361.5 uA | 2% |
-| peak bulk current | 80.46 uA | 80.41 uA | 2% |
-| q_cycle | 30.10 fC | 30.10 fC | 2% |
-| q_outside | 16.45 fC | 16.45 fC | 2% |
-| bulk charge | 2.555 fC | 2.555 fC | 2% |
-| window | 1096 ps | 1096 ps | 2% |
+| peak VDD current | 415.3 uA | 415.3 uA | 2% |
+| peak bulk current | 88.60 uA | 88.62 uA | 2% |
+| q_cycle | 30.82 fC | 30.82 fC | 2% |
+| q_outside | 17.05 fC | 17.05 fC | 2% |
+| bulk charge | 2.535 fC | 2.536 fC | 2% |
+| window | 1098 ps | 1098 ps | 2% |
 
 ## Tap bench
 
@@ -387,12 +425,12 @@ The bench tap_vpw (benches/tap_vpw.sp) stands in for the logic check of ectel_ta
 
 | row | limit | tt | ss | state |
 |---|---|---|---|---|
-| tap_bounce | at most 50 mV | 9.95 mV | 10.32 mV | met |
-| tap_bounce_low, stretch | at most 10 mV | 9.95 mV | 10.32 mV | met at tt, missed at ss |
+| tap_bounce | at most 50 mV | 10.50 mV | 10.96 mV | met |
+| tap_bounce_low, stretch | at most 10 mV | 10.50 mV | 10.96 mV | missed |
 
-These are the spec figures of `signoff run` (2 values from 9.9488 to 10.325 mV). The miss of the stretch row stands in signoff/pending as library:stretch:tap_bounce_low, as do those of mf_buf_1 and energy_buf_1. The largest excursion comes at the precharge edge, where VPW first swings by about -5.9 mV and then by +9.9 mV at tt. The net charge into the buffer's VPW is 0.14 to 0.26 fC an edge at tt, below the 0.4 fC from which the tap was sized.
+These are the spec figures of `signoff run` (2 values from 10.501 to 10.96 mV). Before the buffer's x and x_n precharge was widened from 0.60 to 0.84 um they were 9.95 and 10.32 mV. The miss of the stretch row stands in signoff/pending as library:stretch:tap_bounce_low, as do those of mf_buf_1 and energy_buf_1. The largest excursion comes about 110 ps after the precharge edge at tt. The net charge into the buffer's VPW is 0.15 to 0.26 fC an edge at tt, below the 0.4 fC from which the tap was sized.
 
-tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the tap the disturbance is 20.40 mV, 2.05 times the 9.95 mV with it, and with VPW held by an ideal source at the buffer it is 0. A run of a copy with a feed of 1 mOhm, the bench that DR-13 found wanting, gave 3.72 mV with and without the tap. The drawn sizes in the deck are held equal to those computed from layout/frame.py. As a hand calculation, the feed is opened to 1 MOhm and the step of VPW over the CK rise (3.145 mV) is compared with the charge that leaves the buffer's VPW over the same 0.3 ns with VPW held (0.2608 fC) over the VPW capacitance from small-signal runs at 1 MHz: 0.2608 fC / 82.69 fF = 3.154 mV, within the test's 5%. The capacitance is that of the tap (45.46 fF), the buffer (4.33 fF), the two pocket junctions (15.49 and 14.03 fF) and the wire (3.38 fF). The simulated junction capacitances agree within 1% with the kit model's area and sidewall terms at the drawn size.
+tests/test_tap_vpw.py runs the bench on the extracted cells at tt. Without the tap the disturbance is 21.57 mV, 2.05 times the 10.50 mV with it, and with VPW held by an ideal source at the buffer it is 0. Before the precharge was widened, a run of a copy with a feed of 1 mOhm, the bench that DR-13 found wanting, gave 3.72 mV with and without the tap. The drawn sizes in the deck are held equal to those computed from layout/frame.py. As a hand calculation, the feed is opened to 1 MOhm and the step of VPW over the CK rise (3.199 mV) is compared with the charge that leaves the buffer's VPW over the same 0.3 ns with VPW held (0.2653 fC) over the VPW capacitance from small-signal runs at 1 MHz: 0.2653 fC / 82.69 fF = 3.208 mV, within the test's 5%. The capacitance is that of the tap (45.46 fF), the buffer (4.33 fF), the two pocket junctions (15.49 and 14.03 fF) and the wire (3.38 fF). The simulated junction capacitances agree within 1% with the kit model's area and sidewall terms at the drawn size.
 
 ## Layout faults
 

@@ -4,8 +4,8 @@ Written by `python3 reports/quiet.py -o reports/quiet.md` from the netlists of `
 
 | cell | corner | peak VDD current (uA) | peak bulk current (uA) | cycle charge (fC) | cycle charge spread (%) | window (ps) | charge outside window (fC) | outside spread (%) | bulk charge (fC) |
 |---|---|---|---|---|---|---|---|---|---|
-| ectel_buf_1 | tt | 361.6 | 80.46 | 30.10 | 0.002 | 1096 | 16.45 | 0.0274 | 2.555 |
-| ectel_buf_1 | ss | 240.8 | 60.21 | 27.15 | 0.004 | 1146 | 14.99 | 0.0283 | 2.771 |
+| ectel_buf_1 | tt | 415.3 | 88.60 | 30.82 | 0.001 | 1098 | 17.05 | 0.0247 | 2.535 |
+| ectel_buf_1 | ss | 275.7 | 66.88 | 27.85 | 0.002 | 1149 | 15.54 | 0.0296 | 2.755 |
 | sg13g2_buf_1 | tt | 158.2 | 13.24 | 6.32 | 99.995 | 373 | 1.22 | 19.2503 | 0.270 |
 | sg13g2_buf_1 | ss | 88.4 | 9.60 | 5.72 | 99.968 | 407 | 1.13 | 19.8167 | 0.297 |
 | sg13g2_and2_1 | tt | 221.4 | 19.44 | 7.98 | 116.263 | 397 | 1.24 | 15.4972 | 0.347 |
