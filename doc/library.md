@@ -222,15 +222,15 @@ The arcs check of `signoff run` re-simulates, for ectel_buf_1, ectel_and2_1 and 
 
 | figure | corner | second simulation | seen (simulated, Liberty) | tolerance |
 |---|---|---|---|---|
-| CK to Y rise delay | tt | transient with `.meas`, CK and A rising together | 76.32, 76.38 ps | 2% (the CK fall delay lies 6% away) |
-| CK to Y_N rise delay | tt | the same with A_N | 76.26, 76.31 ps | 2% |
-| Y rise energy related to CK | tt | `.meas integ` of the supply over the stated spacing after a CK rise with A, less the load's CV2 and the precharge state's leakage over that window | 0.580, 0.589 fJ | 5% |
-| the same | ss | the same with the slow Liberty | 0.729, 0.737 fJ | 5% |
-| energy of the CK-high and CK-low halves of a cycle | tt | `.meas integ` over each half of a 10 ns cycle, against the sum of the Liberty's energies and the loads' CV2 | 11.502, 11.510 and 20.518, 20.522 fJ | 5% |
-| VPW capacitance | tt | AC analysis at 1 MHz in the precharge state | 4.527, 4.455 fF (ectel_buf_1) and 45.32, 45.46 fF (ectel_tapiso_1) | 10% |
+| CK to Y rise delay | tt | transient with `.meas`, CK and A rising together | 77.99, 78.03 ps | 2% (the CK fall delay lies 6% away) |
+| CK to Y_N rise delay | tt | the same with A_N | 77.92, 77.98 ps | 2% |
+| Y rise energy related to CK | tt | `.meas integ` of the supply over the stated spacing after a CK rise with A, less the load's CV2 and the precharge state's leakage over that window | 0.0886, 0.0966 fJ | 5%, missed |
+| the same | ss | the same with the slow Liberty | 0.377, 0.386 fJ | 5% |
+| energy of the CK-high and CK-low halves of a cycle | tt | `.meas integ` over each half of a 10 ns cycle, against the sum of the Liberty's energies and the loads' CV2 | 11.241, 11.251 and 21.526, 21.527 fJ | 5% |
+| VPW capacitance | tt | AC analysis at 1 MHz in the precharge state | 4.450, 4.522 fF (ectel_buf_1) and 45.46, 45.32 fF (ectel_tapiso_1) | 10% |
 | leakage of ectel_tapiso_1 | tt | `.op` of the supply current | 2134.65, 2134.65 pW | 5% |
 
-The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss, the leakage state that signoff leaves out at each corner and the energies of ectel_and2_1 and ectel_xor2_1 are not compared with a second simulation. tests/test_schedule_ngspice.py holds every energy of ectel_and2_1 and ectel_xor2_1 at one point equal at the stated gap and at twice it, within 3% or 0.1 fJ. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
+Since the buffer's x and x_n precharge was widened, the Y rise energy related to CK is a remainder of under 0.1 fJ at tt, out of 2.97 fJ that the supply gives over the window, and the Liberty's average over the chosen cycles lies 0.008 fJ (9%) above the single edge from precharge. That case is kept as an expected failure and listed as a miss. The Y_N rise energy related to CK, the energies related to A and A_N and CK's own energy are compared only inside the cycle halves. The slews of the CK-rise arcs, the tap's leakage at ss, the leakage state that signoff leaves out at each corner and the energies of ectel_and2_1 and ectel_xor2_1 are not compared with a second simulation. tests/test_schedule_ngspice.py holds every energy of ectel_and2_1 and ectel_xor2_1 at one point equal at the stated gap and at twice it, within 3% or 0.1 fJ. Each comparison is also run once against a Liberty value doubled and, where one exists, against the opposite edge, and must refuse both. The figures in the table were read from a run of that test file on this commit.
 
 The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the load nearest to one ectel_buf_1 input pin (3.5 fF, so the 2 fF column). A path with a rise table only gets one delay.
 
