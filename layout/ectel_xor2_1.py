@@ -109,7 +109,7 @@ def draw_half(view, frame, size, low, rails, inputs, lower):
 
     # X precharge as two fingers around one drain, the inverter on the far VDD diffusion
     right_pmos = Strip(passage[1] + POLY_ACTIV, pmos_low, ["VDD", node_x, "VDD", output],
-                            [("CK", size["pre_x"]), ("CK", size["pre_x"]), (node_x, size["inv"])], l)
+                       [("CK", size["pre_x"]), ("CK", size["pre_x"]), (node_x, size["inv"])], l)
     inverter_top = right_pmos.span(size["inv"])[1]
     if inverter_top > pmos_top:
         raise ValueError(f"inverter PMOS reaches {inverter_top:.3f}, past the PMOS window at {pmos_top:.3f}")

@@ -478,10 +478,10 @@ The figures below come from `make block` (build/block/flow.txt) and the routed c
 
 | figure | value |
 |---|---|
-| instances | 390: 8 ectel_buf_1, 1 ectel_and2_1, 1 ectel_xor2_1, 21 ectel_tapiso_1, 5 kit logic cells and 354 fill and decap cells |
+| instances | 387: 8 ectel_buf_1, 1 ectel_and2_1, 1 ectel_xor2_1, 21 ectel_tapiso_1, 5 kit logic cells and 351 fill and decap cells |
 | design area without fill | 1816 um2, 31% of the core |
-| routed check | DRC with no violation, LVS with 898 devices matched |
-| rail check | 103 rails after detailed placement, 811 in the final database |
+| routed check | DRC with no violation, LVS with 897 devices matched |
+| rail check | 103 rails after detailed placement, 805 in the final database |
 | driver check | no kit pin on 24 TEL rails or 1 bias net, no kit output on 1 clock net |
 
 The check does not cover the block's timing, antennas or density.
