@@ -4,7 +4,6 @@ the next, from the netlists of `signoff extract`; each chain must level off."""
 import argparse
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,9 +13,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 from balance import BalanceError, measures  # noqa: E402
+from fight import CORNERS, logic_cells  # noqa: E402
 from tel import evaluate, subckt_ports  # noqa: E402
 
-CORNERS = ("tt", "ss", "fs_tt", "fs_ss")
 LABELS = {"tt": "tt", "ss": "ss", "fs_tt": "fs at 1.20 V, 25 C", "fs_ss": "fs at 1.08 V, 125 C"}
 
 DEPTH = 12
@@ -37,11 +36,6 @@ SWEEP = (100e-12, 200e-12, 300e-12, 400e-12)
 
 class ConeError(ValueError):
     pass
-
-
-def logic_cells(path=ROOT / "char/cells.toml"):
-    table = tomllib.loads(Path(path).read_text())
-    return {name: entry for name, entry in table.items() if entry.get("pairs")}
 
 
 def high_rails(entry, value):

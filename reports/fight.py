@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "char"))
 import spice  # noqa: E402
 from tel import subckt_ports  # noqa: E402
 
-CORNERS = ("tt", "ss", "fs_tt", "fs_ss")
+CORNERS = ("tt", "ss", *spice.FIGHT_CORNERS)
 LIMIT = 0.10
 
 LABELS = {
@@ -31,11 +31,9 @@ class FightError(ValueError):
 
 
 def logic_cells(path=ROOT / "char/cells.toml"):
-    """Cells with input pairs, each with its data rails and outputs."""
+    """Entries of char/cells.toml of the cells with input pairs."""
     table = tomllib.loads(Path(path).read_text())
-    return {name: ([pin for pair in entry["pairs"] for pin in pair], list(entry["outputs"]),
-                   entry["clock"])
-            for name, entry in table.items() if entry.get("pairs")}
+    return {name: entry for name, entry in table.items() if entry.get("pairs")}
 
 
 def devices(netlist, name):
@@ -130,8 +128,9 @@ def worst(table):
 
 
 def simulate(name, corner, netlists, folder, cells=None):
-    cells = cells or logic_cells()
-    rails, outputs, clock = cells[name]
+    entry = (cells or logic_cells())[name]
+    rails = [pin for pair in entry["pairs"] for pin in pair]
+    outputs, clock = list(entry["outputs"]), entry["clock"]
     netlist = (Path(netlists) / f"{name}.spice").resolve()
     if not netlist.is_file():
         raise FightError(f"{netlist} not found: run signoff extract first")
