@@ -77,7 +77,7 @@ The iDDPL XOR/XNOR, ten NMOS and ten PMOS. Y = CK·(A·B_N + A_N·B) and Y_N = C
 | MP7, MP8 | Y and Y_N, X and X_N, VDD | 1.12/0.13 | output inverters |
 | MN9, MN10 | Y and Y_N, X and X_N, VSS | 0.74/0.13 | output inverters |
 
-The cell is 17 sites (8.16 x 7.56 um). A and A_N cross under the VSS rail in poly straight up. B and B_N change places between the halves, so they cross under the lower strip, where B_N hops over B in Metal1. The node Q (Q_N above) is wired over the NMOS strip to its precharge PMOS at the far left, which loads it more than P, and the two halves are not drawn at the same distance from the VSS rail. MN2 and MN6 are therefore narrowed to 0.70 and 0.67 um, which was found on the extracted netlist and brings the first-wave delays of the four values within 1% in each order of arrival (reports/first_wave.md). With all four lower devices at 0.74 um the spread was 4.95% at tt and 5.27% at ss.
+The cell is 17 sites (8.16 x 7.56 um). A and A_N cross under the VSS rail in poly straight up. B and B_N change places between the halves, so they cross under the lower strip, where B_N hops over B in Metal1. The node Q (Q_N above) is wired over the NMOS strip to its precharge PMOS at the far left, which loads it more than P, and the two halves are not drawn at the same distance from the VSS rail. MN2 and MN6 are therefore narrowed to 0.70 and 0.67 um, which was found on the extracted netlist and brings the first-wave delays of the four values within 1% in each order of arrival with ideal 50 ps input ramps (reports/first_wave.md). With each input pair driven from an ectel_buf_1 the spread is larger, and in a run outside the project's benches it stayed within the specification's 5% row, whose bench spread_xor2_1 is not written yet. With all four lower devices at 0.74 um the spread was 4.95% at tt and 5.27% at ss.
 
 X and X_N are each precharged by two 0.75 um fingers on either side of one drain. With CK low and all four data rails high, a single 0.6 um device left X near 0.3 V at fs and Y high, and 1.5 um holds Y and Y_N within 1 mV of VSS at every corner (reports/fight.md). The inverter PMOS shares the far VDD diffusion of the second finger, which keeps the cell at 17 sites.
 
@@ -236,7 +236,7 @@ The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the
 
 ### Verilog models
 
-Each output rail of a model is its function gated by CK (`assign Y = CK & A`), so every rail is low while CK is low, as the cell is once its precharge has won. In a chain each data rail falls one CK-to-output fall delay of its driver after CK, and the model must not flag that overlap. A data rail that is still high `overlap_limit` after CK fell, while CK is still low, drives both output rails of the cell to X until CK rises. Icarus applies the specify delays only with `-gspecify`.
+Each output rail of a model is its function gated by CK (`assign Y = CK & A`), so every rail is low while CK is low, as the cell is once its precharge has won. In a chain the data rails of a stage fall one precharge delay of their driver after CK, and the model must not flag that overlap. The Liberty's CK-to-output fall arc has every data rail fall with CK. Past the first stage of a chain the driver's own inputs fall late and its footless stack fights the precharge until they do, so the rails fall later than that arc gives (see Fight point and cone). This late precharge is not characterised (library:char:late_precharge). A data rail that is still high `overlap_limit` after CK fell, while CK is still low, drives both output rails of the cell to X until CK rises. Icarus applies the specify delays only with `-gspecify`.
 
 `overlap_limit` is written into each model by `char/specify.py` from the slow Liberty:
 
@@ -244,28 +244,30 @@ Each output rail of a model is its function gated by CK (`assign Y = CK & A`), s
 |---|---|
 | largest CK-to-output fall delay at ss, at the specify point (ectel_and2_1, CK to Y) | 0.109699 |
 | CK skew budget between a driver and its loads | 0.05 |
-| margin for loads above the 2 fF table point (covers about 14 fF at ss) | 0.05 |
+| margin for loads above the 2 fF table point (about 14 fF at ss for a stage whose inputs fall with CK) | 0.05 |
 | `overlap_limit`, rounded up to 1 ps | 0.210 |
 
-The rails of ectel_and2_1 and ectel_xor2_1 follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit.
+In a chain the late precharge takes up part of the skew budget and the margin, and the limit holds no term for it. The limit acts only in a simulation of the models, where each rail falls by its driver's specify delay from the Liberty, so the late precharge never reaches it there. A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
 
-The least CK low time at which the models are tested is twice the limit (0.458 ns). A block whose CK tree skews more than the budget needs a larger limit, passed as a parameter of the instances.
+The rails of ectel_and2_1 and ectel_xor2_1 follow the functions as the networks are drawn, so `Y_N` of the AND is `CK & (A_N & (B | B_N) | A & B_N)` and no rail rises while only one input pair has a value. tests/test_models.py drives both models through every value in both orders of arrival and holds a B_N rail high past the limit. The least CK low time at which the models are tested is twice the limit (0.420 ns).
 
 ### Figures
 
-From lib/ as committed (written by `make lib`), at 50 ps and 2 fF. The first data arc is A to Y for the buffer and B to Y for the two-input cells, and its slew is that of Y.
+From lib/ as committed (written by `make lib`), at 50 ps and 2 fF. The first data arc is A to Y for the buffer and B to Y for the two-input cells, and its slew is that of Y. Pin capacitances are given as rise / fall (rise_capacitance and fall_capacitance of the Liberty). The capacitance attribute of each pin is the larger of the two, which for CK is the fall in every cell.
 
 | figure | ectel_buf_1 tt | ss | ectel_and2_1 tt | ss | ectel_xor2_1 tt | ss |
 |---|---|---|---|---|---|---|
-| data rail to Y rise (ps) | 77.9 | 113.3 | 86.3 | 129.2 | 90.7 | 136.4 |
-| CK to Y rise (ps) | 76.4 | 111.2 | 85.9 | 127.8 | 90.3 | 134.7 |
-| CK to Y fall (ps) | 71.6 | 103.1 | 75.5 | 109.6 | 86.9 | 128.3 |
-| Y rise slew (ps) | 19.8 | 31.2 | 21.8 | 34.5 | 23.4 | 37.0 |
-| CK capacitance (fF) | 4.21 | 4.08 | 5.49 | 5.33 | 6.94 | 6.75 |
-| A, A_N capacitance (fF) | 3.49, 3.48 | 3.37, 3.37 | 4.08, 2.02 | 3.95, 1.95 | 3.70, 3.67 | 3.57, 3.54 |
-| B, B_N capacitance (fF) | | | 3.00, 3.62 | 2.89, 3.50 | 3.73, 4.31 | 3.62, 4.20 |
-| VPW capacitance (fF) | 4.53 | 5.02 | 5.75 | 6.29 | 6.14 | 6.77 |
-| leakage, precharge state (pW) | 234 | 1216 | 276 | 1427 | 289 | 1449 |
+| data rail to Y rise (ps) | 79.6 | 116.5 | 99.5 | 151.9 | 93.7 | 141.5 |
+| CK to Y rise (ps) | 78.0 | 114.2 | 98.5 | 150.4 | 92.8 | 139.2 |
+| CK to Y fall (ps) | 63.4 | 90.0 | 75.6 | 109.7 | 59.7 | 84.5 |
+| Y rise slew (ps) | 20.0 | 31.6 | 24.2 | 38.6 | 23.5 | 37.1 |
+| CK capacitance, rise / fall (fF) | 4.45 / 4.91 | 4.31 / 4.76 | 7.06 / 7.35 | 6.84 / 7.12 | 8.42 / 9.36 | 8.13 / 9.07 |
+| A capacitance, rise / fall (fF) | 3.49 / 3.33 | 3.37 / 3.20 | 3.37 / 4.03 | 3.26 / 3.90 | 3.16 / 3.70 | 3.05 / 3.57 |
+| A_N capacitance, rise / fall (fF) | 3.49 / 3.33 | 3.37 / 3.20 | 2.02 / 1.94 | 1.95 / 1.88 | 3.22 / 3.72 | 3.10 / 3.59 |
+| B capacitance, rise / fall (fF) | | | 2.67 / 2.47 | 2.57 / 2.37 | 3.81 / 3.36 | 3.70 / 3.25 |
+| B_N capacitance, rise / fall (fF) | | | 3.62 / 3.31 | 3.51 / 3.20 | 4.29 / 3.89 | 4.17 / 3.78 |
+| VPW capacitance (fF) | 4.52 | 5.01 | 5.68 | 6.21 | 6.15 | 6.78 |
+| leakage, precharge state (pW) | 242 | 1218 | 292 | 1397 | 318 | 1459 |
 
 The VPW capacitance of ectel_tapiso_1 is 45.3 fF at tt and 42.8 fF at ss.
 
@@ -284,7 +286,7 @@ A first-wave rail is faster when the lower device of its path (the B pair) arriv
 
 ## Fight point and cone
 
-A data rail that is still high when CK falls keeps the footless stack conducting against the precharge PMOS until the driving gate has precharged. Where the precharged node wins, the output falls at once and the next stage's inputs fall one precharge delay after CK. Where it loses, the output stays high until the inputs fall, so each stage of a cone adds its own delay and charge. Every dynamic node that drives an output inverter is therefore sized to hold that output below 10% of VDD at the DC fight point, with CK low and every data rail at VDD. All rails high puts both paths of a false AND network and both paths of each XOR network in conduction, which valid dual-rail data never does, so the rule keeps a margin for the chain.
+A data rail that is still high when CK falls keeps the footless stack conducting against the precharge PMOS until the driving gate has precharged. Where the precharged node wins, the output falls at once and the next stage's inputs fall one precharge delay after CK. Where it loses, the output stays high until the inputs fall, so each stage of a cone adds its own delay and charge. Every dynamic node that drives an output inverter is therefore sized to hold that output below 10% of VDD at the DC fight point, with CK low and every data rail at VDD. All rails high puts both paths of a false AND network and both paths of each XOR network in conduction. It is the state in which every cell of a chain starts its precharge, because in a cycle the second wave raises the other rail of each pair before CK falls, and every input rail stays high until its driver has precharged.
 
 `make fight` runs `reports/fight.py`, one ngspice operating point on the extracted netlist for each cell and corner, at tt, ss and the kit's fs models (fast NMOS, slow PMOS) at the tt and at the ss supply and temperature. It takes the driving nodes of each output from the netlist and fails when any output is not below the limit. reports/fight.md is one run of it as committed.
 
@@ -310,6 +312,8 @@ A data rail that is still high when CK falls keeps the footless stack conducting
 | ectel_xor2_1 | ss | 114.6 | 4 | 24.0 | 35.0 | 38.1 |
 | ectel_xor2_1 | fs at 1.20 V, 25 C | 83.1 | 4 | 26.6 | 38.9 | 44.8 |
 | ectel_xor2_1 | fs at 1.08 V, 125 C | 95.6 | 4 | 24.1 | 34.9 | 38.7 |
+
+The plateau overlap is the late precharge of a stage deep in a chain. For ectel_and2_1 at ss it is 133.3 ps, where each stage drives two input pins (about 6 fF) and the slow Liberty gives 128.5 ps for CK to Y fall at 6 fF with the inputs falling with CK. The chains raise the first wave only, so one dynamic node of each stage fights its precharge. In a cycle the second wave raises the other rail of each pair before CK falls, so both dynamic nodes of every stage fight, and no bench of the project runs that chain yet (library:bench:chain_drive, library:char:late_precharge).
 
 With an XOR's inputs wired from one pair, every stage after the first carries 0, so its chain exercises the false rail only. The fight-point check covers the true rail.
 
