@@ -236,7 +236,7 @@ The specify delays of `verilog/CELL.v` are the table entries at 50 ps and at the
 
 ### Verilog models
 
-Each output rail of a model is its function gated by CK (`assign Y = CK & A`), so every rail is low while CK is low, as the cell is once its precharge has won. In a chain the data rails of a stage fall one precharge delay of their driver after CK, and the model must not flag that overlap. The Liberty's CK-to-output fall arc has every data rail fall with CK. Past the first stage of a chain the driver's own inputs fall late and its footless stack fights the precharge until they do, so the rails fall later than that arc gives (see Fight point and cone). This late precharge is not characterised (library:char:late_precharge). A data rail that is still high `overlap_limit` after CK fell, while CK is still low, drives both output rails of the cell to X until CK rises. Icarus applies the specify delays only with `-gspecify`.
+Each output rail of a model is its function gated by CK (`assign Y = CK & A`), so every rail is low while CK is low, as the cell is once its precharge has won. In a chain the data rails of a stage fall one precharge delay of their driver after CK, and the model must not flag that overlap. The Liberty's CK-to-output fall arc has every data rail fall with CK, so past the first stage of a chain the rails fall later than that arc gives, by the late precharge of Fight point and cone, which is not characterised (library:char:late_precharge). A data rail that is still high `overlap_limit` after CK fell, while CK is still low, drives both output rails of the cell to X until CK rises. Icarus applies the specify delays only with `-gspecify`.
 
 `overlap_limit` is written into each model by `char/specify.py` from the slow Liberty:
 
@@ -313,7 +313,7 @@ A data rail that is still high when CK falls keeps the footless stack conducting
 | ectel_xor2_1 | fs at 1.20 V, 25 C | 83.1 | 4 | 26.6 | 38.9 | 44.8 |
 | ectel_xor2_1 | fs at 1.08 V, 125 C | 95.6 | 4 | 24.1 | 34.9 | 38.7 |
 
-The plateau overlap is the late precharge of a stage deep in a chain. For ectel_and2_1 at ss it is 133.3 ps, where each stage drives two input pins (about 6 fF) and the slow Liberty gives 128.5 ps for CK to Y fall at 6 fF with the inputs falling with CK. The chains raise the first wave only, so one dynamic node of each stage fights its precharge. In a cycle the second wave raises the other rail of each pair before CK falls, so both dynamic nodes of every stage fight, and no bench of the project runs that chain yet (library:bench:chain_drive, library:char:late_precharge).
+The plateau overlap is the late precharge of a stage deep in a chain. For ectel_and2_1 at ss it is 133.3 ps, where each stage drives two input pins (about 6 fF) and the slow Liberty gives 128.5 ps for CK to Y fall at 6 fF with the inputs falling with CK. The chains raise the first wave only, so one dynamic node of each stage fights its precharge. In a cycle both do, from the all-rails-high state above, and no bench of the project runs that chain yet (library:bench:chain_drive, library:char:late_precharge).
 
 With an XOR's inputs wired from one pair, every stage after the first carries 0, so its chain exercises the false rail only. The fight-point check covers the true rail.
 
